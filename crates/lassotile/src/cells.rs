@@ -1,0 +1,35 @@
+//! The registry of cells. Each cell lives in its own file under cells/ at the project's root.
+
+use crate::cell::Cell;
+
+#[path = "../../../cells/mirror_l.rs"]
+mod mirror_l;
+#[path = "../../../cells/mirror_m.rs"]
+mod mirror_m;
+#[path = "../../../cells/mirror_s.rs"]
+mod mirror_s;
+#[path = "../../../cells/pair_l.rs"]
+mod pair_l;
+#[path = "../../../cells/pair_m.rs"]
+mod pair_m;
+#[path = "../../../cells/pair_s.rs"]
+mod pair_s;
+
+pub const ALL: [(&str, fn() -> Cell); 6] = [
+    ("pair_s", pair_s::pair_s),
+    ("pair_m", pair_m::pair_m),
+    ("pair_l", pair_l::pair_l),
+    ("mirror_s", mirror_s::mirror_s),
+    ("mirror_m", mirror_m::mirror_m),
+    ("mirror_l", mirror_l::mirror_l),
+];
+
+pub fn find(name: &str) -> Result<Cell, String> {
+    ALL.iter()
+        .find(|(known, _)| *known == name)
+        .map(|(_, make)| make())
+        .ok_or_else(|| {
+            let names: Vec<&str> = ALL.iter().map(|(known, _)| *known).collect();
+            format!("unknown cell '{name}'; the cells are {}", names.join(", "))
+        })
+}

@@ -1,0 +1,51 @@
+use std::path::Path;
+use std::process::ExitCode;
+
+use lassotile::{build, cells, tech, write};
+
+const USAGE: &str = "usage:
+  lassotile build CELL [--kit KIT] [--out FOLDER]   netlist, GDS, LEF and report of a cell
+  lassotile list                                    the registered cells";
+
+fn run(arguments: &[String]) -> Result<(), String> {
+    match arguments.first().map(String::as_str) {
+        Some("list") => {
+            for (name, _) in cells::ALL {
+                println!("{name}");
+            }
+            Ok(())
+        }
+        Some("build") => {
+            let name = arguments.get(1).ok_or(USAGE)?;
+            let mut kit = tech::KIT.to_string();
+            let mut out = "build".to_string();
+            let mut rest = arguments[2..].iter();
+            while let Some(flag) = rest.next() {
+                let value = rest.next().ok_or_else(|| format!("{flag} needs a value"))?;
+                match flag.as_str() {
+                    "--kit" => kit = value.clone(),
+                    "--out" => out = value.clone(),
+                    _ => return Err(format!("unknown option {flag}\n{USAGE}")),
+                }
+            }
+            let cell = cells::find(name)?;
+            let built = build(&cell, &kit)?;
+            write(&cell, &built, Path::new(&out))?;
+            println!("{name}.area_um2 = {:.4}", built.area_um2);
+            println!("{name}.gate_width_um = {:.3}", built.gate_width_um);
+            Ok(())
+        }
+        _ => Err(USAGE.to_string()),
+    }
+}
+
+fn main() -> ExitCode {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    match run(&arguments) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("lassotile: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}
