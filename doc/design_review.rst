@@ -1,0 +1,187 @@
+Slicer design review
+====================
+
+This is the project's own table of review findings for the slicer. The rows R1 to R16 of the plan's first two review rounds will be entered here by the slicer study's first step, each with the test or run that covers it. This section holds the cases from the second reading of the plan.
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+Five cases were filed from a second reading of the plan and the specification, without simulation. We checked each one against the plan, the locked limits and the temporal-frequency imager thesis. Nothing of the slicer exists yet, so every rule below is a requirement on the part when it is built. None of them changes a limit.
+
+Each number says where it comes from.
+
+- (hand) is a hand calculation.
+- (script) is a cycle average or a first-order filter response from a short Python script with no circuit in it.
+- (run) is the ngspice device run listed at the end of this section.
+
+We use the plan's time constants at the three corners, 6.5 ms at tt, 5.6 ms at ss_cold (6.5 x 0.78 x 1.1) and 7.0 ms at ff_hot (6.5 x 1.19 x 0.9) (hand). UT is 20.1 mV at -40 C, 25.9 mV at 27 C and 30.9 mV at 85 C, and n is 1.4 unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 24 20 20
+
+   * - Case
+     - Bench and rows
+     - Holds for the plan
+     - State
+     - Pending key
+   * - C1
+     - pulses, rows pulse_count and pulse_count_python, at 10 kHz
+     - yes at 10 kHz, weaker at 1 kHz, example mechanism corrected
+     - not built, pulses bench
+     - slicer-review:c1-pulses-periodic-ref
+   * - C2
+     - input range, comparator and filter pairs, settle and pulses at 0.3 V and 0.9 V, flash taps
+     - yes, and the gap is larger than filed
+     - not built, sizing code, filter and comparator steps
+     - slicer-review:c2-input-range-floor
+   * - C3
+     - settle, row settle
+     - yes
+     - not built, settle bench in step 2
+     - slicer-review:c3-settle-final-value
+   * - C4
+     - OUT port, comparator, every slicer bench
+     - yes, one figure depends on an undefined measuring point
+     - not built, load figure not set
+     - slicer-review:c4-out-load
+   * - C5
+     - pulse_count_mismatch, offset_dc hyst_mv
+     - yes, with "likely" weakened to "possible"
+     - not built, noise figure not set
+     - slicer-review:c5-noise-hysteresis-floor
+
+C1. The pulse count closes before REF reaches its level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** At 10 kHz the pulses bench (rows pulse_count and pulse_count_python, every shape, level and corner) ends its count while REF is still near the computed mean where it started. A filter whose REF settles well above that mean under a 10 kHz input passes both rows. In use the positive peak of IN then no longer crosses REF and the pulses stop.
+
+**Check.**
+
+- One cycle of wait and ten counted cycles end at 1.1 ms. The plan does not fix the count, and ten is the case's figure. That is 0.16 tau at ff_hot to 0.20 tau at ss_cold, so REF covers 15 % to 18 % of its way to its own level (hand). A level 30 mV above the mean shows as 4.4 mV to 5.3 mV, and the count passes.
+- The sine's positive peak lies 26.5 mV above its cycle mean, the sawtooth's 24.1 mV and the square's 34.4 mV (script). With the plan's 6 mV offset and half of 4 mV hysteresis, the sine's pulses stop once REF sits more than 18.5 mV above the mean (hand).
+- At 1 kHz the count ends at 11 ms, which is 1.6 to 2.0 tau, and REF covers 79 % to 86 % of its way (hand). A 30 mV shift is then seen. Only a shift between the margin and about 1.3 times it, 18.5 mV to 23.5 mV for the sine, passes. The 1 kHz part of the case is therefore much weaker than the 10 kHz part. At 200 Hz the count ends after about 8 tau or more and sees any shift.
+- The ideal tanh law of a subthreshold OTA moves REF's level very little. For the sine REF balances 0.4 mV above the mean at tt, 0.6 mV at ss_cold and 0.3 mV at ff_hot, and for the sawtooth 0.2 mV to 0.4 mV (script). The square balances exactly at its mean, since a two-level wave does so under any odd law. A large shift needs a slow internal node.
+- The case's example is right as arithmetic. 50 fF at 2 pi x 10 kHz x 35 mV takes 110 pA, more than a 100 pA tail (hand). It describes the probe followers, though, not the plan's candidates, whose pair runs at nanoamperes, where 110 pA is a few percent of the tail. The nodes to watch in the candidates are the nanoampere diodes, the picoampere copies and the loop that holds the sink's replica at REF's voltage. The plan's first review round puts the internal poles above 0.5 kHz, far below 10 kHz, so the 69 mV peak-to-peak input drives these nodes in large signal. How far REF moves is unknown until the filter is simulated.
+- A filter with no output current passes every pulse row at every frequency, since REF starts at the mean and stays there. Only the settle bench, with the rule of C3, is certain to see such a filter.
+
+**Rule.** The pulses bench opens its counting window only after REF's cycle average has settled to within 1 mV of its periodic level, the level at which REF's net drift over one cycle is zero. The bench finds that level by a short search started from the computed mean, or else waits five time constants of the corner before counting. It prints the periodic level minus the computed mean, so that a shift shows even where the count passes.
+
+**State.** Not built. The pulses bench comes in a later step of the slicer study. The stimulus code of step 1 still computes the cycle mean, which becomes the search's first guess.
+
+**Pending key** ``slicer-review:c1-pulses-periodic-ref``. The pulses bench is not built, and its window must open at REF's periodic level, not one cycle after the computed mean.
+
+C2. The input pairs are sized for a narrower range than IN's port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** The port table allows IN a DC level of 0.3 V to 0.9 V, and the settle row steps from 0.4 V to 0.3 V and from 0.8 V to 0.9 V. The plan's Input range section sizes the pairs for 0.35 V to 0.92 V only, and it states only the pmos pair's ceiling and the nmos pair's floor. A comparator or a filter sized from it can stop working near 0.3 V at ff_hot. No row would show it, since the pulse rows run only at 0.4 V and 0.8 V and the settle row reads only REF. The 4-bit flash reuses the same comparator at its taps.
+
+**Check.**
+
+- With the log-law excursion of +20 mV and -48.8 mV, the port's levels take IN from 0.251 V to 0.920 V (hand). The settle row alone already reaches 0.3 V. The plan's lower end of 0.35 V misses both, although its own sentence names the 100 mV steps.
+- The 4-bit flash covers 0.2 V to 1.0 V in 50 mV steps, so its taps lie at 0.25 V to 0.95 V (hand).
+- A pmos pair has a floor as well as a ceiling. Its drains sit on the nmos load, whose Vgs at ff_hot is n UT ln 5 = 70 mV at the five-times rule, and n UT ln 25 = 139 mV at the twenty-five-times rule that the plan asks of mirrors that move the trip point (hand). With 4 UT = 123 mV across the pair device, its source must stay above 193 mV. Vsg may then fall to -157 mV at IN = 0.35 V but only to -57 mV at 0.25 V. With a 25x load the limits are -88 mV and +12 mV (hand). The case's figures hold.
+- The ceiling at ss_cold is Vsg <= 1.08 - 0.92 - 0.080 = 80 mV (hand).
+- The run sets these side by side for one pmos of 10/1 um fingers with its well on its source, at 2.5 nA, our guess for a comparator pair device. At ss_cold its Vsg is 287, 231, 175 and 118 mV for 1, 10, 100 and 1000 fingers, about 56 mV less for each tenfold width, so 80 mV needs about 5000 fingers (run). At ff_hot the same current gives +25, -68, -193 and -362 mV (run). The floor allows about 50 fingers at 0.35 V and about 8 at 0.25 V. At the width the ceiling needs, the source at ff_hot sits at least 0.36 V below IN, under the load's drain voltage even at 0.35 V.
+- A plain pmos pair of one width therefore cannot meet both the ss_cold ceiling at 0.92 V and the ff_hot floor, not even over the plan's own 0.35 V to 0.92 V. The case is right and understates the gap. The same applies to a plain pmos pair in the filter, which the settle row takes to 0.3 V.
+- A hand estimate from the plan's process-facts table gave a narrow window at 0.35 V instead. The run shows why it misleads. At ss -40 C the table's 0.35 pA per square for a 10/10 um pmos at Vsg = 0 equals that device's gate current, 0.355 pA against 0.354 pA of drain current (run). It is tunnelling through the 100 um2 gate, not channel current, so a subthreshold slope drawn from it puts Vsg at ss_cold about 100 mV too low.
+
+**Rule.**
+
+- The headroom table covers IN from 0.25 V to 0.92 V for the slicer, and to 0.95 V for the flash taps, at ss_cold, at ff_hot and at ff 85 C with 1.08 V.
+- It states both sides of each pair. A pmos pair keeps IN + Vsg + 4 UT <= VDD where Vsg is largest and IN + Vsg >= Vload + 4 UT where Vsg is smallest. An nmos pair keeps IN - Vgs >= 4 UT where Vgs is largest and IN - Vgs + 4 UT <= VDD - Vload where Vgs is smallest. Vload is the load's gate voltage under the mirror rule that applies to it.
+- The comparator's topology is chosen from that table before the comparator is sized, and so is the filter's pair. A complementary pair or a level shift may be needed.
+- Project tests run the pulses bench at DC levels 0.3 V and 0.9 V at all three corners. The square wave is among their shapes, since it holds IN at 0.251 V and 0.920 V for half of each cycle. Their time goes into the CI time table.
+
+**State.** Not built. The sizing code of step 1 carries both sides of the headroom rule. Step 2 applies it to the filter's pair and the comparator step to the comparator. The tests at 0.3 V and 0.9 V come with the pulses bench. The flash release checks its own taps.
+
+**Pending key** ``slicer-review:c2-input-range-floor``. The headroom table, the comparator's topology and the pulse tests at 0.3 V and 0.9 V are not built, and in our device run a plain pmos pair did not meet the range.
+
+C3. A far too slow filter can pass the settling row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** The settle bench (row settle) times REF until it stays within 5 mV of "its final value", and neither the plan nor the row says where that value comes from. Read as the last point of the run, it lets a filter that is far too slow pass. The worst case is ss_cold after the step from 0.8 V to 0.9 V, where the tail has least headroom.
+
+**Check.**
+
+- A starved tail there is what the plan's own pmos probe showed at ss_cold with IN at 0.92 V, 1.8 pA against 105 pA. That would raise tau about 58 times, to near 0.4 s (hand).
+- With tau = 500 ms and a 60 ms run, REF moves 11.3 mV for a linear filter and 6.3 mV under the tanh law at -40 C (script). It stays within 5 mV of the run's last point from 32.6 ms or from 12.5 ms, so the bench prints a time under the 50 ms limit and passes. The case's 8 mV and 20 ms lie between these. True settling to 5 mV takes 1.5 s for the linear filter and 1.7 s under the tanh law (script).
+- A REF that does not move at all prints zero.
+- The case is right that the other rows do not see tau. offset_dc works at DC, the offset ramp averages over both halves of its triangle so that the lag cancels, and the pulse rows start REF at the mean.
+- The plan does not fix the run length either. A run shorter than 50 ms could never fail the row.
+
+**Rule.** The settle bench takes the final value from a separate operating point at the stepped IN, at the same corner, sample and tolerances. It runs the transient for a stated time beyond 50 ms, prints the time after which REF stays within 5 mV of that value, and fails if REF is not within 5 mV of it at the end of the run. The operating point leaves the comparator near its trip point, and the comparator's state changes the gate current of its REF device by part of the 1.0 pA budget. The two values may therefore differ by up to about 1 mV, which the 5 mV band absorbs.
+
+**State.** Not built. The settle bench comes with the filter topology in step 2 of the slicer study.
+
+**Pending key** ``slicer-review:c3-settle-final-value``. The settle bench is not built, and its final value must come from an operating point at the stepped IN, not from the end of the run.
+
+C4. OUT has no stated load
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** The port table promises a rail-to-rail OUT up to 10 kHz but gives no load, and no bench connects one or measures the comparator's 5 us switching time. Every row can pass with OUT open. The imager group then loses pulses at 10 kHz once it connects the block to its column wiring.
+
+**Check.**
+
+- The plan gives the comparator 25 nA and does not split it. With the case's 10 nA in the current-source side of the second stage, a full 1.2 V edge takes C V / I = 6 us into 50 fF and 60 us into 0.5 pF (hand). To half the supply it takes 3 us and 30 us.
+- Whether 50 fF already misses the 5 us depends on where the switching time is read, which the plan does not say. That part of the case is open, not shown.
+- At 10 kHz the sine keeps IN above its mean for 57 us and below it for 43 us of each cycle (hand). An edge of 60 us reaches neither rail, so with 0.5 pF OUT no longer swings rail to rail.
+- Moving 0.5 pF through half the supply in 5 us needs 60 nA, and through the full supply 120 nA (hand), against 25 nA for the whole comparator in the plan's budget. The load also draws C VDD f = 6 nA from VDD at 10 kHz (hand), which row 3 must include.
+- The plan lets the output stage's off device leak up to 10 nA at ff 85 C, the same order as the case's 10 nA current source. A current source that does not clearly exceed that leak cannot pull OUT to its rail at ff_hot.
+
+**Rule.**
+
+- The port table states OUT's largest load, agreed with the imager group.
+- Every slicer bench connects that load to OUT, the current bench included.
+- A comparator bench measures the switching time with that load at each corner, for the plan's 20 mV, 10 kHz sine, from IN crossing the trip point that offset_dc finds for the same sample to OUT crossing half the supply, and fails above 5 us. We start at the trip point because, counted from IN crossing REF, the offset and half the hysteresis alone would take 1.6 us to 6.4 us of it (2 mV to 8 mV at 1.26 mV/us) (hand).
+- The same bench fails if OUT does not come within 10 % of the supply of each rail in each half cycle.
+- The output stage, with a buffer if it needs one, is sized for that load, and its current source is stated against its off device's leakage at ff_hot.
+
+**State.** Not built. The load figure is not set yet and must be agreed with the imager group. The temporal-frequency imager thesis, section 7.3.1, simulated its current-limited logic gates with 1 pF on each output. That is a figure for another circuit, not the agreed load. The comparator step of the slicer study sizes the output stage and builds the switching bench, and the pulses and current benches connect the load.
+
+**Pending key** ``slicer-review:c4-out-load``. OUT's load is not agreed with the imager group, and no bench loads OUT or measures the 5 us switching time.
+
+C5. The chatter row has no noise figure and the hysteresis no floor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** Row pulse_count_mismatch adds noise at IN, but neither the plan nor the row gives its rms value or bandwidth. The no_hysteresis fault only forces the noise high enough to make a comparator without hysteresis chatter. A corner or mismatch sample whose hysteresis has shrunk to 1.5 mV can then pass, although about 4 mV is mandatory, because offset_dc prints hyst_mv without a limit.
+
+**Check.**
+
+- At 200 Hz the sine crosses its mean at 0.039 mV/us, 0.2 mV in 5 us (hand). A few tenths of a millivolt of noise within the comparator's bandwidth makes a comparator without hysteresis switch back, so the fault can fail at a noise that 1.5 mV of hysteresis still rejects. The case holds.
+- The hysteresis is n UT ln(alpha1 alpha2). About 4 mV at tt needs ln(alpha1 alpha2) = 0.11, a ratio near 1.056 per side (hand). With the ratio fixed, the same devices give 3.1 mV at ss_cold and 4.7 mV at ff_hot (hand), so a floor must hold at each corner.
+- The case's ff_hot arithmetic holds. A diode at the five-times rule sits at n UT ln 5 = 2.25 UT, and exp(-2.25), about 10 % of its current, is lost to its low Vds (hand). That is more than the 5.6 % the ratio rests on. The plan, however, already asks twenty-five times, or a Vds-matched mirror shown at ff_hot, of any mirror that moves the trip point, so a load at five times breaks the plan's own rule.
+- The loss remains possible. At the trip point the feedback device drains onto the other branch's diode node, which then carries almost no current and sits low, so that device's ratio depends on its Vds at any current density. Only a simulation at ff_hot shows how much hysteresis is left. "Likely" is not shown, "possible" is.
+- The temporal-frequency imager thesis, section 4.6, measured the two sides of its comparator's hysteresis at about 5 mV and 22.5 mV at the lower bias, against equal ratios on both sides, and names current mismatch at subthreshold bias as a possible cause. This supports the case's point that more than designed mismatch moves the hysteresis.
+
+**Rule.**
+
+- The pulse_count_mismatch bench states the noise's rms value and bandwidth once, derived from the photoreceptor, and sets the trrandom step from that bandwidth and the comparator's.
+- The no_hysteresis fault must fail at that noise, not at a noise raised until it fails.
+- A project test reads hyst_mv from offset_dc at every corner for each of the 40 samples and fails any below a stated minimum derived from the noise figure. It also prints the largest value, since the plan's slicing budget counts half of 4 mV.
+- The comparator step shows the feedback ratio at the trip point by simulation at ff_hot, as the plan's mirror rule asks.
+
+**State.** Not built. The noise figure is not set yet and must be derived from the photoreceptor, the imager group's or the one in the temporal-frequency imager thesis, section 4.4. That section gives no noise figure, and its measured cutoff near 1 kHz lies below our 10 kHz row, so it cannot set the bandwidth either. The hysteresis minimum follows from the noise figure. The test comes with the offset benches in a later step of the slicer study, and the feedback ratio with the comparator step.
+
+**Pending key** ``slicer-review:c5-noise-hysteresis-floor``. The photoreceptor noise figure and the hysteresis minimum are not set, and no test fails a sample with too little hysteresis.
+
+Runs and scripts
+~~~~~~~~~~~~~~~~
+
+We ran two small device decks with ngspice 45 and the kit's models, in a scratch folder with the kit's .spiceinit beside them and abstol and gmin at 1e-15. They were study runs and are not kept in the repository. The devices bench of the slicer study's first step measures the same device figures by a committed command. No slicer circuit was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Deck
+     - Command
+     - Result used
+   * - multiplier_ss.sp, multiplier_ff.sp
+     - ``PDK=ihp-sg13g2 ngspice -b multiplier_ss.sp``, and the same for ff
+     - Vsg of a pmos with 10/1 um fingers, well on source, gate at 0.5 V, drain at 0 V, 2.5 nA, for 1, 10, 100 and 1000 fingers, at ss -40 C and ff 85 C (C2)
+   * - leak_ss.sp
+     - ``PDK=ihp-sg13g2 ngspice -b leak_ss.sp``
+     - drain and gate current of a 10/10 um pmos at Vsg = 0 and 0.6 V across it, at ss -40 C (C2)
+
+The same leak deck at tt and ff did not finish within two minutes and was stopped, so we have no figure for those corners. The short Python scripts behind the figures marked (script), a cycle average of the log-law wave under the tanh law (C1) and the first-order and tanh responses of a 500 ms filter (C3), were kept in the same scratch folder and are not in the repository either. The stimulus code of the study's first step computes the cycle means again, with tests against hand values.

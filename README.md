@@ -35,7 +35,25 @@ The project needs these on the machine. .ci/run installs the Python packages and
 
 signoff/primitives.toml includes signoff/primitives.limits.toml, a copy of the shared lock made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root. The slicer and flash limits came along and wait for their designs. `signoff run` compares the copies with the lock by itself.
 
-The lock sets no row for the primitives, so the project adds its own. Each mirror's copy current over its diode current, with the copy's drain held at the diode's voltage, must lie within 1% of the drawn ratio at every corner on the extracted netlist.
+The lock sets no row for the primitives, so the project adds its own, each simulated by signoff on the extracted netlist.
+
+| Rows | Bench | Bound |
+|---|---|---|
+| mirror_s_ratio, mirror_m_ratio, mirror_l_ratio | mirror_ratio: copy current over diode current, copy drain held at the diode's voltage, 1 uA a diode finger | within 1% of the drawn ratio at every corner |
+| pair_s_offset, pair_m_offset, pair_l_offset | pair_offset: input difference that balances the drain currents, 1 uA a side, drains at 0.9 V | within 0.1 mV at every corner, nominal sample |
+| pair_s_mismatch, pair_m_mismatch, pair_l_mismatch | pair_offset over 40 fixed-seed mismatch samples at tt | sigma at most 1.18 times 5.5 mV um over the root of the gate area a side |
+
+The mismatch bound is the plan's nmos pair coefficient with the allowance for the sampling error of a 40-sample sigma that the plan uses for the slicer.
+
+These figures come from `signoff run signoff/primitives.toml` on this tree. The Pelgrom sigma is 5.5 mV um over the root of the gate area a side, by hand.
+
+| Cell | Area (um2) | Gate area a side (um2) | Pelgrom sigma (mV) | Sigma of 40 samples (mV) | Nominal offset, worst corner (mV) |
+|---|---|---|---|---|---|
+| pair_s | 48.77 | 4 | 2.75 | 2.52 | -0.0006 at ff_hot |
+| pair_m | 79.93 | 8 | 1.94 | 1.72 | below 1e-12 |
+| pair_l | 203.13 | 16 | 1.38 | 1.11 | below 1e-12 |
+
+In pair_s both row ends are drains of A, because a row of 2 + 2 fingers in ABBA order has no other legal orientation. OUTP therefore carries the two dummies' strips and OUTN none, which gives the small nominal offset above. pair_m and pair_l end on the tail.
 
 Two figures are compared with a second source after the sign-off run. python/compare_area.py compares the bounding box that lassotile reports for pair_m with signoff's pair_m.area_um2, and python/gate_width.py compares the gate width sum in each netlist with the widths of GatPoly over Activ in the GDS read back with KLayout.
 
@@ -47,5 +65,6 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
     cells/                              one cell per file
     benches/primitives/                 ngspice decks of the project's own rows
     python/                             figure checks and their tests
+    doc/                                design notes, the review table
     signoff/                            configurations, locked limits, pending
     .ci/run                             CI
