@@ -57,7 +57,11 @@ In pair_s both row ends are drains of A, because a row of 2 + 2 fingers in ABBA 
 
 Two figures are compared with a second source after the sign-off run. python/compare_area.py compares the bounding box that lassotile reports for pair_m with signoff's pair_m.area_um2, and python/gate_width.py compares the gate width sum in each netlist with the widths of GatPoly over Activ in the GDS read back with KLayout.
 
-signoff/pending lists every part of release 0.1 that is not built yet, and `make test` prints it.
+signoff/pending lists every part of release 0.1 that is not built yet, and `make test` prints it. It also holds the slicer and flash releases, which are not started, and the five cases of doc/design_review.rst that wait for the slicer's benches.
+
+## CI
+
+.ci/run installs pytest and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone with an empty HOME and the run held to 2 cores by taskset, it took 49 s, of which `make test` took 47 s.
 
 ## Repository
 
