@@ -45,7 +45,7 @@ The lock sets no row for the primitives, so the project adds its own, each simul
 
 The mismatch bound is the plan's nmos pair coefficient with the allowance for the sampling error of a 40-sample sigma that the plan uses for the slicer.
 
-These figures come from `signoff run signoff/primitives.toml` on this tree. The Pelgrom sigma is 5.5 mV um over the root of the gate area a side, by hand.
+These figures come from `signoff run signoff/primitives.toml` on this tree. The Pelgrom column is the bound above without the 1.18 allowance, worked by hand.
 
 | Cell | Area (um2) | Gate area a side (um2) | Pelgrom sigma (mV) | Sigma of 40 samples (mV) | Nominal offset, worst corner (mV) |
 |---|---|---|---|---|---|
