@@ -1,7 +1,7 @@
 CELLS := pair_s pair_m pair_l mirror_s mirror_m mirror_l
 LASSOTILE := target/release/lassotile
 
-.PHONY: all generator test clean
+.PHONY: all generator test facts facts-check size clean
 
 # VIEWS OF EVERY CELL
 all: generator
@@ -14,11 +14,31 @@ generator:
 test: all
 	cargo test --release --locked
 	python3 -m pytest -q python/tests
+	python3 python/stimulus.py --check
+	$(MAKE) --no-print-directory facts-check
 	signoff run signoff/primitives.toml
+	signoff run signoff/slicer.toml
 	python3 python/compare_area.py pair_m
 	python3 python/gate_width.py $(CELLS)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# PROCESS FACTS FROM THE KIT'S MODELS
+facts:
+	python3 benches/devices/facts.py
+
+facts-check:
+	python3 benches/devices/facts.py --output build/facts
+	@status=0; \
+	for committed in doc/process_facts.md benches/devices/process_facts.toml; do \
+		cmp -s build/facts/$$(basename $$committed) $$committed || \
+			{ echo "$$committed differs from a fresh run in build/facts; run make facts"; status=1; }; \
+	done; \
+	exit $$status
+
+# SLICER SIZING, REFUSED WHILE A RULE IS BROKEN
+size: generator
+	$(LASSOTILE) size slicer
 
 clean:
 	rm -rf build

@@ -1,7 +1,162 @@
 Slicer design review
 ====================
 
-This is the project's own table of review findings for the slicer. The rows R1 to R16 of the plan's first two review rounds will be entered here by the slicer study's first step, each with the test or run that covers it. This section holds the cases from the second reading of the plan.
+This is the project's own table of review findings for the slicer. The first section holds the findings R1 to R16 of the plan's first two review rounds, and the second the cases from the second reading of the plan. The plan's third review round numbers those five cases R17 to R21, and adds R22 to R24 from faults we found in the plan's own figures while checking them.
+
+Findings of the plan's first two review rounds
+----------------------------------------------
+
+Each row gives the failing case in our words, how much it would cost us if it went unseen, the fix or the reason for none, and the test or run that covers it with its state. A state is one of run and passing, run and failing, or not built yet with the step of the slicer study that builds it. Step 1 is this one (devices bench, stimulus, sizing code). Step 2 is the filter topology with the REF leakage table, the input range and settle at three corners. The comparator step follows it, then the benches of the remaining rows. Severity is high where a locked row fails silently, medium where a row would fail visibly, and low where only a figure or the CI time is at stake.
+
+Commands named below run from the project's root. ``lassotile size slicer`` prints the sizing of the slicer's starting point from the facts file, and refuses a design that breaks a rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 22 25 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - R1
+     - offset_dc over 40 samples at tt. Counting only two matched pairs in the filter's current path puts abs(mean) + 3 sigma over 8 mV.
+     - high
+     - Every matched pair of both stages is budgeted by name, and the schematic aims at 6 mV so that a 40-sample sigma reading up to 1.18 times low still fits.
+     - ``lassotile size slicer`` lists each pair with its share, the area it needs and its sigma as drawn, and the sigma of each stage. offset_dc over 40 samples at three corners, compared with that prediction.
+     - Sizing run and printing, with sizing tests passing. offset_dc not built yet, step 2 and the comparator step.
+   * - R2
+     - Any bench at ff_hot near 0.4 V. The gates on REF leak more than the budget, and REF moves by about 1 mV per pA.
+     - high
+     - Every gate on REF is listed with its area and its bias at ff_hot, and the sum stays within 1.0 pA.
+     - The devices bench measures gate current per um2 at the biases of REF's gates. The sizing code sums REF's list against 1.0 pA. REF - IN at ff_hot against the sum over gm_eff by hand.
+     - Devices bench and sizing run and failing, 3.75 pA on REF in the starting point (section "Sizing of the starting point"). The comparison with REF - IN not built yet, step 2.
+   * - R3
+     - Any bench at ff_hot. A mirror near its own Vgs = 0 current loses its ratio, and a pmos mirror of W/L near 1 pulls REF to VDD.
+     - high
+     - One rule for both types. A bias mirror carries five times its diode's Vgs = 0 current at ff 85 C, and a signal-path mirror twenty-five times or is Vds-matched and shown at ff_hot.
+     - Sizing tests at 4.9 and 5.1 times and at 24.9 and 25.1 times. pulses and settle at ff_hot on the schematic.
+     - Sizing tests run and passing. pulses and settle not built yet, step 2.
+   * - R4
+     - settle from 0.8 V to 0.9 V at ss_cold, and pulses at 0.8 V at ff 85 C with 1.08 V. An input pair runs out of headroom at the top of IN's range.
+     - high
+     - A headroom table for both input pairs over IN's whole range at ss_cold and at ff 85 C with 1.08 V, and pairs sized from it.
+     - The headroom table, settle at ss_cold from 0.8 V to 0.9 V, and pulses at 0.8 V in the crossing run.
+     - Not built yet. The table comes in step 2 with the input range, the crossing run with the views.
+   * - R5
+     - offset_dc against offset_ramp. A one-way sweep and a closed-loop ramp measure different things, and the two rows disagree.
+     - medium
+     - Both benches force REF for the comparator's trip and take the midpoint of the up and down trips. The filter's offset is added from REF - IN.
+     - A project test comparing the two methods at one point within 0.5 mV, where an up-only value must fail.
+     - Not built yet, with the offset benches after the comparator step.
+   * - R6
+     - pulses with a 200 Hz sine at tt under mismatch. Without noise a transient cannot chatter, and a small hysteresis is lost in some samples.
+     - high
+     - Hysteresis is mandatory, and a locked row runs the 200 Hz sine over 40 samples with fixed-seed trrandom noise. The tau floor it once set is now 2.2 ms (R22).
+     - pulse_count_mismatch, and the no_hysteresis fault.
+     - Not built yet, with the pulses bench after the comparator step.
+   * - R7
+     - pulses at 10 kHz with the square or the sawtooth. REF starts at IN(0), 14 mV away from the wave's mean, and the count opens before REF has moved.
+     - high
+     - The stimulus uses a = 36 mV, REF starts at the computed cycle mean by .ic, and the count opens after REF holds its periodic level (R17, C1).
+     - python/stimulus.py computes the cycle means and its tests compare them with hand values. pulses at 10 kHz, square and sawtooth, with s(0) of both signs, at tt and ff_hot.
+     - Stimulus tests run and passing. pulses not built yet.
+   * - R8
+     - The geometry checker on mirror_m, a capacitor array or a ladder. It cannot tell the devices apart or reach a MIM plate.
+     - medium
+     - Each device's role comes from the cell description, and the checker traces every layer of the tech module's table up to TopMetal1 and Vmim.
+     - The three planted patches on a pair, a mirror, a capacitor array and a ladder, and a checker test on a gate reached only through Metal3.
+     - Not built yet. The checker is step 4 of the plan's order of work.
+   * - R9
+     - The open_reference fault. A cut at the capacitor or the label stub leaves enough capacitance on REF for one pulse per cycle.
+     - medium
+     - The patch cuts the wire between the comparator's REF gate and the filter node.
+     - The fault run at tt.
+     - Not built yet, with the slicer's layout in step 5.
+   * - R10
+     - CI over 60 minutes once every row runs at three corners with mismatch.
+     - medium
+     - The study measures a time table of every bench on 2 cores, benches start REF at its mean, and each fault names one row.
+     - ``signoff run`` of each configuration timed on 2 cores, with the table in the README.
+     - Run for the primitives and for the slicer's configuration with no bench yet. The time table not built yet, with the benches.
+   * - R11
+     - offset_dc at ff_hot. The simulator's default ABSTOL of 1 pA and GMIN of 1e-12 S each move REF by about 1 mV.
+     - high
+     - Every simulation sets abstol and gmin to 1e-15 or below.
+     - The [spice] options of signoff/primitives.toml and signoff/slicer.toml, and the devices bench's and stimulus decks' own options. offset_dc at ff_hot at these tolerances and ten times tighter, within 0.1 mV.
+     - Options set in every deck that the project runs. The comparison not built yet, with offset_dc.
+   * - R12
+     - settle from 0.8 V to 0.9 V at ss_cold. A five-transistor follower's REF-side device has gate and drain on REF and needs a tail above VDD.
+     - high
+     - No device has both gate and drain on REF. The candidates are symmetric OTAs.
+     - The headroom table, and settle at ss_cold from 0.8 V to 0.9 V on the schematic.
+     - Not built yet, step 2. The starting point in the sizing code has no device with gate and drain on REF.
+   * - R13
+     - offset_dc at tt. Long nmos load stacks draw more gate current than the picoampere node carries.
+     - high
+     - Long stacks are struck, every gate and diffusion on a picoampere node is budgeted, and no signal-path nmos runs at picoamperes with its source on VSS.
+     - The filter's leakage table, with gate and junction currents from the devices bench.
+     - Devices bench run. The sizing code budgets REF and any node it is given. The full table of the chosen filter not built yet, step 2.
+   * - R14
+     - offset_dc at ff_hot. A signal-path mirror at five times its Vgs = 0 current shifts REF by about 4 mV, against 0.5 mV budgeted. The area line did not add up.
+     - high
+     - Five times for bias mirrors only, twenty-five times or Vds-matched for signal-path mirrors. The area budget is 7200 um2.
+     - Sizing tests at 4.9, 5.1, 24.9 and 25.1 times, and slicer.area_um2 once laid out.
+     - Sizing tests run and passing. Area not built yet, step 5.
+   * - R15
+     - The pmos probe at ff_hot. Its load carried far more than its tail, which the plan's rules did not explain.
+     - low
+     - The probe senses each well, tail and load current. Junction leakage of the pair's wells became a process fact.
+     - The junction figures of the devices bench, per um2 of p+ diffusion in a well at VDD and of n+ diffusion in the substrate, at three corners.
+     - Run, figures in doc/process_facts.md.
+   * - R16
+     - The crossing of ss, -40 C and bcs passives. tau falls under its floor when n drops at -40 C.
+     - medium
+     - tau near 6.5 ms at tt, fixed after the devices bench measures n at -40 C and 85 C.
+     - The devices bench's n at three temperatures and three processes. ``lassotile size slicer`` prints tau at the three corners and both crossings from it and refuses one outside 2.2 ms to 14 ms. tau measured on the schematic later.
+     - Devices bench and sizing run, with every corner and crossing inside the window. tau on the schematic not built yet, step 2.
+
+Sizing of the starting point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``lassotile size slicer`` sizes the plan's first filter candidate and the two-stage comparator from the facts file of the devices bench (doc/process_facts.md). It is the starting point of the filter study, not a chosen design. The figures below come from that command on this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - gm_eff for 8 pF and 6.5 ms
+     - 1.231 nS
+     - C / tau
+   * - n of the pmos input at tt, 27 C
+     - 1.259
+     - the plan assumed about 1.4
+   * - branch current of a plain OTA
+     - 40.1 pA
+     - 44.6 pA at the plan's n of 1.4
+   * - tau at ss -40 C with bcs passives, and at ff 85 C with wcs
+     - 4.49 ms and 8.64 ms
+     - inside 2.2 ms to 14 ms, with the bias currents fixed
+   * - predicted sigma of the filter, the comparator and the slicer
+     - 0.961, 1.058 and 1.430 mV
+     - every pair drawn at the area its share needs
+   * - tightest mirror under a margin rule
+     - filter_upper_in, 29.5 times
+     - the divided pmos copy at 40 pA, against 25 times
+   * - leakage on REF at ff_hot
+     - 3.75 pA
+     - refused, over the 1.0 pA budget
+
+The command refuses this starting point for one rule. The divided pmos copy MP5 has its p+ drain on REF in a well at VDD, and at 16 pA per um2 its 0.17 um2 of drain alone passes 2.7 pA. The two gates on REF add 0.96 pA, so even without the drain the sum sits at the budget. Choosing how current enters REF is therefore the first question of study step 2. The refusal stands on signoff/pending, and a Rust test fails if any other rule of this starting point breaks.
+
+Two more results bear on step 2.
+
+- The nmos mirrors of the filter carry 0.4 nA, only 0.38 times their own Vgs = 0 current at ff 85 C. No drawable nmos reaches the 25 times of a signal-path mirror at nanoamperes, because the nmos current per square at Vgs = 0 rises with L at every width. We therefore mark these mirrors Vds-matched, and a simulation at ff_hot must show their ratio. A diode this close to its Vgs = 0 current sits near zero Vds, so step 2 must also raise their current or their length.
+- The comparator's nmos load is marked Vds-matched, since both load nodes sit at one voltage at the trip point. The comparator step must show that at ff_hot.
 
 Cases from the second reading of the plan
 -----------------------------------------
@@ -93,7 +248,7 @@ C2. The input pairs are sized for a narrower range than IN's port
 - The comparator's topology is chosen from that table before the comparator is sized, and so is the filter's pair. A complementary pair or a level shift may be needed.
 - Project tests run the pulses bench at DC levels 0.3 V and 0.9 V at all three corners. The square wave is among their shapes, since it holds IN at 0.251 V and 0.920 V for half of each cycle. Their time goes into the CI time table.
 
-**State.** Not built. The sizing code of step 1 carries both sides of the headroom rule. Step 2 applies it to the filter's pair and the comparator step to the comparator. The tests at 0.3 V and 0.9 V come with the pulses bench. The flash release checks its own taps.
+**State.** Not built. The sizing code of step 1 does not hold the headroom rule. Step 2 builds the headroom table with the input range and applies it to the filter's pair, and the comparator step applies it to the comparator. The tests at 0.3 V and 0.9 V come with the pulses bench. The flash release checks its own taps.
 
 **Pending key** ``slicer-review:c2-input-range-floor``. The headroom table, the comparator's topology and the pulse tests at 0.3 V and 0.9 V are not built, and in our device run a plain pmos pair did not meet the range.
 

@@ -10,6 +10,7 @@ pub mod lef;
 pub mod netlist;
 pub mod primitive;
 pub mod router;
+pub mod sizing;
 pub mod tech;
 pub mod tiler;
 

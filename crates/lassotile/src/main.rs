@@ -1,11 +1,13 @@
 use std::path::Path;
 use std::process::ExitCode;
 
-use lassotile::{build, cells, tech, write};
+use lassotile::{build, cells, sizing, tech, write};
 
 const USAGE: &str = "usage:
   lassotile build CELL [--kit KIT] [--out FOLDER]   netlist, GDS, LEF and report of a cell
-  lassotile list                                    the registered cells";
+  lassotile list                                    the registered cells
+  lassotile size slicer [--facts FILE] [--capacitance-pf C] [--tau-ms TAU]
+                                                    currents, pair areas, mirror margins and leakage";
 
 fn run(arguments: &[String]) -> Result<(), String> {
     match arguments.first().map(String::as_str) {
@@ -34,6 +36,36 @@ fn run(arguments: &[String]) -> Result<(), String> {
             println!("{name}.area_um2 = {:.4}", built.area_um2);
             println!("{name}.gate_width_um = {:.3}", built.gate_width_um);
             Ok(())
+        }
+        Some("size") => {
+            if arguments.get(1).map(String::as_str) != Some("slicer") {
+                return Err(format!("only the slicer is sized\n{USAGE}"));
+            }
+            let mut facts = sizing::FACTS_FILE.to_string();
+            let mut capacitance = sizing::SLICER_CAPACITANCE;
+            let mut tau = sizing::SLICER_TAU;
+            let mut rest = arguments[2..].iter();
+            while let Some(flag) = rest.next() {
+                let value = rest.next().ok_or_else(|| format!("{flag} needs a value"))?;
+                let number = || -> Result<f64, String> {
+                    value.parse::<f64>().ok().filter(|v| *v > 0.0).ok_or_else(|| format!("{flag} needs a positive number, not {value}"))
+                };
+                match flag.as_str() {
+                    "--facts" => facts = value.clone(),
+                    "--capacitance-pf" => capacitance = number()? * 1e-12,
+                    "--tau-ms" => tau = number()? * 1e-3,
+                    _ => return Err(format!("unknown option {flag}\n{USAGE}")),
+                }
+            }
+            let facts = sizing::Facts::read(Path::new(&facts))?;
+            let design = sizing::slicer(&facts, capacitance, tau)?;
+            let sizing = sizing::size(&design, &facts)?;
+            print!("{}", sizing.report);
+            if sizing.broken.is_empty() {
+                println!("\nthe design keeps every rule");
+                return Ok(());
+            }
+            Err(format!("refused, broken rules: {}\n{}", sizing.broken.len(), sizing.broken.join("\n")))
         }
         _ => Err(USAGE.to_string()),
     }

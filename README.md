@@ -2,7 +2,7 @@
 
 lassotile is a layout generator for matched analog structures on the IHP SG13G2 open process kit. One typed description of a cell gives its SPICE netlist, its GDS layout and its LEF abstract, so the schematic that LVS compares against is written apart from the layout by the same description. Its first user is a pixel slicer for a temporal-frequency imager, followed by a column flash converter.
 
-Release 0.1 holds the primitives. This tree has the ABBA differential pair and the interdigitated nmos current mirror at three sizes each.
+Release 0.1 holds the primitives. This tree has the ABBA differential pair and the interdigitated nmos current mirror at three sizes each, and the first step of the slicer study for release 0.2.
 
 | Cell | Devices | Fingers of 2 um by 1 um | Pattern, bottom row first |
 |---|---|---|---|
@@ -17,8 +17,11 @@ D is a dummy finger. Its gate sits on the bulk and both its strips on the net of
 
 ## Use
 
-    make            # builds every cell into build/spice, build/gds and build/lef
-    make test       # unit tests, sign-off, and two figures against a second source
+    make              # builds every cell into build/spice, build/gds and build/lef
+    make test         # unit tests, sign-off, and two figures against a second source
+    make facts        # reruns the devices bench and rewrites the process facts
+    make facts-check  # reruns it into build/facts and compares with the committed files
+    make size         # sizes the slicer from the process facts
 
 `lassotile build CELL` builds one cell, and `lassotile list` names them. Each cell lives in its own file under cells/.
 
@@ -28,12 +31,29 @@ The project needs these on the machine. .ci/run installs the Python packages and
 
 - `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off.
 - Rust 1.95 with cargo, and the crates gds21 and lef21.
-- Python 3.11 with pytest and the klayout module.
-- ngspice, Magic, Netgen and KLayout, which signoff runs, and the IHP SG13G2 kit under $PDK_ROOT.
+- Python 3.11 with numpy, pytest and the klayout module.
+- ngspice, which the devices bench and the stimulus test run with PDK=ihp-sg13g2 and the kit's .spiceinit beside each deck, and Magic, Netgen and KLayout, which signoff runs, with the IHP SG13G2 kit under $PDK_ROOT.
+
+## Slicer study, step 1
+
+The slicer starts at schematic level from the facts that set its design.
+
+| Part | Files | What it does |
+|---|---|---|
+| Devices bench | benches/devices/, doc/process_facts.md | ngspice decks on the kit's models for the Vgs = 0 current, the subthreshold slope, the gate and junction currents and the threshold mismatch, at three corners. `make facts` writes the note and benches/devices/process_facts.toml, which says it is generated |
+| Stimulus | python/stimulus.py, benches/slicer/stimulus.inc | the log-law source v = VDC + a ln(1 + m s(t)) for a sine, square or sawtooth, its cycle mean for REF's .ic, and the ngspice include that it generates |
+| Sizing | crates/lassotile/src/sizing.rs | `lassotile size slicer` prints gm_eff, the currents, tau over corners and crossings, the mirror margins at ff 85 C, the pair areas and sigmas, and the leakage on REF, and refuses a design that breaks a rule of the plan |
+| Review table | doc/design_review.rst | the plan's review findings R1 to R16 with the test or run that covers each |
+
+The sizing code sizes a starting point, the plan's first filter candidate with the two-stage comparator. It is refused at present, because the p+ drain of the divided pmos copy on REF puts 3.75 pA there at ff_hot against 1.0 pA. That refusal stands on signoff/pending, and a Rust test fails if any other rule of the starting point breaks. Choosing the topology is step 2.
+
+Two figures of the devices bench differ from the plan's by more than 20%. The pmos current per square at Vgs = 0 is 2.16 pA at tt and 154 pA at ff 85 C against 4.6 pA and 0.20 nA, because the plan's figures include the gate current that tunnels to the drain. doc/process_facts.md gives both.
 
 ## Sign-off
 
 signoff/primitives.toml includes signoff/primitives.limits.toml, a copy of the shared lock made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root. The slicer and flash limits came along and wait for their designs. `signoff run` compares the copies with the lock by itself.
+
+signoff/slicer.toml includes the slicer's limits with no layout yet. Its rows have no bench or schematic, so each stands on signoff/pending and `make test` ends that run with SIGNOFF OPEN. The stretch rows, the slicer's cell, views and planted faults stand there under the project's own keys.
 
 The lock sets no row for the primitives, so the project adds its own, each simulated by signoff on the extracted netlist.
 
@@ -61,14 +81,17 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
 
 ## CI
 
-.ci/run installs pytest and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone with an empty HOME and the run held to 2 cores by taskset, two runs took 49 s and 63 s, of which `make test` took 47 s and 62 s.
+.ci/run installs numpy, pytest and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone with an empty HOME and the run held to 2 cores by taskset, two runs took 49 s and 63 s, of which `make test` took 47 s and 62 s.
 
 ## Repository
 
-    Cargo.toml, crates/lassotile/src/   the generator: tech, geometry, cell, device, primitive, tiler, router, netlist, gds, lef
+    Cargo.toml, crates/lassotile/src/   the generator: tech, geometry, cell, device, primitive, tiler, router, netlist, gds, lef, sizing
     cells/                              one cell per file
     benches/primitives/                 ngspice decks of the project's own rows
-    python/                             figure checks and their tests
-    doc/                                design notes, the review table
+    benches/devices/                    the devices bench and the process facts file
+    benches/slicer/                     the slicer's stimulus include
+    python/                             figure checks, the stimulus, and their tests
+    tests/cases/, tests/fixtures/       test inputs we write, and saved tool output
+    doc/                                design notes, process facts, the review table
     signoff/                            configurations, locked limits, pending
     .ci/run                             CI
