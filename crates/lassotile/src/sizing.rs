@@ -357,11 +357,11 @@ pub fn input_weight(facts: &Facts, kind: MosType, input: MosType) -> Result<f64,
 }
 
 /// The entry with the least value of a figure, the first of equals.
-pub fn least<'a, T>(entries: &'a [(String, T)], figure: impl Fn(&T) -> Result<f64, String>) -> Result<Option<(&'a str, f64)>, String> {
+pub fn least<T>(entries: &[(String, T)], figure: impl Fn(&T) -> Result<f64, String>) -> Result<Option<(&str, f64)>, String> {
     let mut best: Option<(&str, f64)> = None;
     for (name, entry) in entries {
         let value = figure(entry)?;
-        if best.map_or(true, |(_, least)| value < least) {
+        if best.is_none_or(|(_, least)| value < least) {
             best = Some((name, value));
         }
     }
@@ -485,8 +485,7 @@ pub fn size(design: &Design, facts: &Facts) -> Result<Sizing, String> {
             ));
         }
     }
-    let pairs_by_overrun: Vec<(String, Pair)> = design.pairs.clone();
-    if let Some((name, headroom)) = least(&pairs_by_overrun, |pair| Ok(pair.share / pair_sigma(facts, pair, pair_input(design, pair))?))? {
+    if let Some((name, headroom)) = least(&design.pairs, |pair| Ok(pair.share / pair_sigma(facts, pair, pair_input(design, pair))?))? {
         writeln!(out, "tightest pair: {name}, sigma at {:.2} of its share", 1.0 / headroom).unwrap();
     }
     let mut total = 0.0;
@@ -517,7 +516,7 @@ pub fn size(design: &Design, facts: &Facts) -> Result<Sizing, String> {
             let current = leak.current(facts, &FF_HOT)?;
             writeln!(out, "{:<8} {:<32} {:>8.3} pA", node.name, leak.name(), current * pico).unwrap();
             sum += current;
-            if largest.map_or(true, |(_, most)| current > most) {
+            if largest.is_none_or(|(_, most)| current > most) {
                 largest = Some((leak.name(), current));
             }
         }
@@ -734,28 +733,27 @@ mod tests {
         assert!((thermal_voltage(85.0) - 30.86e-3).abs() < 1e-5);
     }
 
-    #[test]
-    fn bias_mirror_just_under_and_over_five_times() {
+    /// A mirror of one square a side carrying the given multiples of 1 nA, its Vgs = 0 current.
+    fn just_under_and_over(role: MirrorRole, under: f64, over: f64, rule: &str) {
         let facts = facts(1e-9);
         let mut design = empty();
-        design.mirrors = vec![("bias".into(), mirror(MirrorRole::Bias, 4.9e-9))];
+        design.mirrors = vec![("tested".into(), mirror(role, under * 1e-9))];
         let broken = broken_with(&design, &facts);
         assert_eq!(broken.len(), 1);
-        assert!(broken[0].contains("mirror bias (MD, MC) carries 4.90x"), "{broken:?}");
-        design.mirrors = vec![("bias".into(), mirror(MirrorRole::Bias, 5.1e-9))];
+        assert!(broken[0].contains(&format!("mirror tested (MD, MC) carries {under:.2}x")), "{broken:?}");
+        assert!(broken[0].contains(&format!("under {rule}x")), "{broken:?}");
+        design.mirrors = vec![("tested".into(), mirror(role, over * 1e-9))];
         assert!(broken_with(&design, &facts).is_empty());
     }
 
     #[test]
-    fn signal_mirror_just_under_and_over_twenty_five_times() {
-        let facts = facts(1e-9);
-        let mut design = empty();
-        design.mirrors = vec![("signal".into(), mirror(MirrorRole::Signal, 24.9e-9))];
-        let broken = broken_with(&design, &facts);
-        assert_eq!(broken.len(), 1);
-        assert!(broken[0].contains("under 25x"), "{broken:?}");
-        design.mirrors = vec![("signal".into(), mirror(MirrorRole::Signal, 25.1e-9))];
-        assert!(broken_with(&design, &facts).is_empty());
+    fn bias_mirror_at_four_point_nine_and_five_point_one_times() {
+        just_under_and_over(MirrorRole::Bias, 4.9, 5.1, "5");
+    }
+
+    #[test]
+    fn signal_mirror_at_twenty_four_point_nine_and_twenty_five_point_one_times() {
+        just_under_and_over(MirrorRole::Signal, 24.9, 25.1, "25");
     }
 
     #[test]

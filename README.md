@@ -47,11 +47,11 @@ The slicer starts at schematic level from the facts that set its design.
 
 The sizing code sizes a starting point, the plan's first filter candidate with the two-stage comparator. It is refused at present, because the p+ drain of the divided pmos copy on REF puts 3.75 pA there at ff_hot against 1.0 pA. That refusal stands on signoff/pending, and a Rust test fails if any other rule of the starting point breaks. Choosing the topology is step 2.
 
-Two figures of the devices bench differ from the plan's by more than 20%. The pmos current per square at Vgs = 0 is 2.16 pA at tt and 154 pA at ff 85 C against 4.6 pA and 0.20 nA, because the plan's figures include the gate current that tunnels to the drain. doc/process_facts.md gives both.
+Two figures of the devices bench differ from the plan's by more than 20%. The pmos current per square at Vgs = 0 is 2.16 pA at tt and 154 pA at ff 85 C against 4.6 pA and 0.20 nA. The plan's figures match the drain current, which includes the gate current that tunnels to the drain. doc/process_facts.md gives both.
 
 ## Sign-off
 
-signoff/primitives.toml includes signoff/primitives.limits.toml, a copy of the shared lock made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root. The slicer and flash limits came along and wait for their designs. `signoff run` compares the copies with the lock by itself.
+signoff/primitives.toml includes signoff/primitives.limits.toml, a copy of the shared lock made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root. The slicer and flash limits came along with it. `signoff run` compares the copies with the lock by itself.
 
 signoff/slicer.toml includes the slicer's limits with no layout yet. Its rows have no bench or schematic, so each stands on signoff/pending and `make test` ends that run with SIGNOFF OPEN. The stretch rows, the slicer's cell, views and planted faults stand there under the project's own keys.
 
