@@ -81,7 +81,7 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
 
 ## CI
 
-.ci/run installs numpy, pytest and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone with an empty HOME and the run held to 2 cores by taskset, two runs took 49 s and 63 s, of which `make test` took 47 s and 62 s.
+.ci/run installs numpy, pytest and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone with an empty HOME and the run held to 2 cores by taskset, two runs of this tree took 64 s and 62 s, of which `make test` took 60 s and 59 s. The devices bench's rerun in `make facts-check` takes about 5 s of that.
 
 ## Repository
 
