@@ -8,6 +8,7 @@ XHALF half loglaw freq={freq} level={level} shape={shape} phase=0.5
 VMEAN mean 0 {loglaw_mean}
 
 .control
+set num_threads=1
 foreach shape 0 1 2
   alterparam shape = $shape
   reset
