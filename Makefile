@@ -1,11 +1,12 @@
 CELLS := pair_s pair_m pair_l mirror_s mirror_m mirror_l
+BLOCKS := slicer
 LASSOTILE := target/release/lassotile
 
 .PHONY: all generator test facts facts-check size clean
 
 # VIEWS OF EVERY CELL
 all: generator
-	@for cell in $(CELLS); do $(LASSOTILE) build $$cell || exit 1; done
+	@for cell in $(CELLS) $(BLOCKS); do $(LASSOTILE) build $$cell || exit 1; done
 
 generator:
 	cargo build --release --locked

@@ -6,7 +6,7 @@ This is the project's own table of review findings for the slicer. The first sec
 Findings of the plan's first two review rounds
 ----------------------------------------------
 
-Each row gives the failing case in our words, how much it would cost us if it went unseen, the fix or the reason for none, and the test or run that covers it with its state. A state is one of run and passing, run and failing, or not built yet with the step of the slicer study that builds it. Step 1 is this one (devices bench, stimulus, sizing code). Step 2 is the filter topology with the REF leakage table, the input range and settle at three corners. The comparator step follows it, then the benches of the remaining rows. Severity is high where a locked row fails silently, medium where a row would fail visibly, and low where only a figure or the CI time is at stake.
+Each row gives the failing case in our words, how much it would cost us if it went unseen, the fix or the reason for none, and the test or run that covers it with its state. A state is one of run and passing, run and failing, or not built yet with the step of the slicer study that builds it. Step 1 built the devices bench, the stimulus and the sizing code. Step 2 built the filter with its REF leakage table, its headroom table and the settle bench, and doc/filter_study.rst gives its figures. The comparator step follows it, then the benches of the remaining rows. Severity is high where a locked row fails silently, medium where a row would fail visibly, and low where only a figure or the CI time is at stake.
 
 Commands named below run from the project's root. ``lassotile size slicer`` prints the sizing of the slicer's starting point from the facts file, and refuses a design that breaks a rule.
 
@@ -31,19 +31,19 @@ Commands named below run from the project's root. ``lassotile size slicer`` prin
      - high
      - Every gate on REF is listed with its area and its bias at ff_hot, and the sum stays within 1.0 pA.
      - The devices bench measures gate current per um2 at the biases of REF's gates. The sizing code sums REF's list against 1.0 pA. REF - IN at ff_hot against the sum over gm_eff by hand.
-     - Devices bench and sizing run and failing, 3.75 pA on REF in the starting point (section "Sizing of the starting point"). The comparison with REF - IN not built yet, step 2.
+     - Run and failing. The sizing code gives 3.75 pA on REF in the starting point (section "Sizing of the starting point"). In the built filter python/filter_study.py lists REF's terminals from the operating point, with 0.80 pA at tt and 0.4 V but 4.12 pA at 0.8 V from the pair's REF gate (doc/filter_study.rst). The comparison with REF - IN at ff_hot waits for a filter that holds REF there.
    * - R3
      - Any bench at ff_hot. A mirror near its own Vgs = 0 current loses its ratio, and a pmos mirror of W/L near 1 pulls REF to VDD.
      - high
      - One rule for both types. A bias mirror carries five times its diode's Vgs = 0 current at ff 85 C, and a signal-path mirror twenty-five times or is Vds-matched and shown at ff_hot.
      - Sizing tests at 4.9 and 5.1 times and at 24.9 and 25.1 times. pulses and settle at ff_hot on the schematic.
-     - Sizing tests run and passing. pulses and settle not built yet, step 2.
+     - Sizing tests run and passing. settle runs on the schematic and gives no value at ff_hot, where the sink's stack sits near its Vgs = 0 current and pulls REF to about 0.07 V (doc/filter_study.rst, section "Misses"). pulses not built yet.
    * - R4
      - settle from 0.8 V to 0.9 V at ss_cold, and pulses at 0.8 V at ff 85 C with 1.08 V. An input pair runs out of headroom at the top of IN's range.
      - high
      - A headroom table for both input pairs over IN's whole range at ss_cold and at ff 85 C with 1.08 V, and pairs sized from it.
      - The headroom table, settle at ss_cold from 0.8 V to 0.9 V, and pulses at 0.8 V in the crossing run.
-     - Not built yet. The table comes in step 2 with the input range, the crossing run with the views.
+     - Run and failing. The headroom sweep holds 4.66 UT or more at ff 85 C with 1.08 V and does not converge at ss_cold. settle from 0.8 V to 0.9 V at ss_cold aborts in its transient (doc/filter_study.rst). The crossing run comes with the views.
    * - R5
      - offset_dc against offset_ramp. A one-way sweep and a closed-loop ramp measure different things, and the two rows disagree.
      - medium
@@ -85,19 +85,19 @@ Commands named below run from the project's root. ``lassotile size slicer`` prin
      - high
      - Every simulation sets abstol and gmin to 1e-15 or below.
      - The [spice] options of signoff/primitives.toml and signoff/slicer.toml, and the devices bench's and stimulus decks' own options. offset_dc at ff_hot at these tolerances and ten times tighter, within 0.1 mV.
-     - Options set in every deck that the project runs. The comparison not built yet, with offset_dc.
+     - Options set in every deck that the project runs. REF - IN at ff_hot and 0.4 V agrees within 0.0003 mV at 1e-15 and 1e-16 on the built filter, whose REF does not follow IN there yet. offset_dc not built yet.
    * - R12
      - settle from 0.8 V to 0.9 V at ss_cold. A five-transistor follower's REF-side device has gate and drain on REF and needs a tail above VDD.
      - high
      - No device has both gate and drain on REF. The candidates are symmetric OTAs.
      - The headroom table, and settle at ss_cold from 0.8 V to 0.9 V on the schematic.
-     - Not built yet, step 2. The starting point in the sizing code has no device with gate and drain on REF.
+     - No device of the built filter has gate and drain on REF. settle from 0.8 V to 0.9 V at ss_cold runs and aborts, because the pmos pair still loses its tail at the top (R4).
    * - R13
      - offset_dc at tt. Long nmos load stacks draw more gate current than the picoampere node carries.
      - high
      - Long stacks are struck, every gate and diffusion on a picoampere node is budgeted, and no signal-path nmos runs at picoamperes with its source on VSS.
      - The filter's leakage table, with gate and junction currents from the devices bench.
-     - Devices bench run. The sizing code budgets REF and any node it is given. The full table of the chosen filter not built yet, step 2.
+     - Run. The built filter's table of REF's terminals comes from python/filter_study.py leakage. Its sink and replica are long nmos with sources on VSS, which breaks the rule's last part, and the tables of its other picoampere nodes are not built.
    * - R14
      - offset_dc at ff_hot. A signal-path mirror at five times its Vgs = 0 current shifts REF by about 4 mV, against 0.5 mV budgeted. The area line did not add up.
      - high
@@ -115,7 +115,7 @@ Commands named below run from the project's root. ``lassotile size slicer`` prin
      - medium
      - tau near 6.5 ms at tt, fixed after the devices bench measures n at -40 C and 85 C.
      - The devices bench's n at three temperatures and three processes. ``lassotile size slicer`` prints tau at the three corners and both crossings from it and refuses one outside 2.2 ms to 14 ms. tau measured on the schematic later.
-     - Devices bench and sizing run, with every corner and crossing inside the window. tau on the schematic not built yet, step 2.
+     - Run. tau on the built filter is 6.51 ms at tt and 7.18 ms at ss_cold, 5.9 ms at the crossing with bcs passives. The ff_hot figure and its crossing do not count while REF sits near VSS there (doc/filter_study.rst).
 
 Sizing of the starting point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -158,6 +158,11 @@ Two more results bear on step 2.
 - The nmos mirrors of the filter carry 0.4 nA, only 0.38 times their own Vgs = 0 current at ff 85 C. No drawable nmos reaches the 25 times of a signal-path mirror at nanoamperes, because the nmos current per square at Vgs = 0 rises with L at every width. We therefore mark these mirrors Vds-matched, and a simulation at ff_hot must show their ratio. A diode this close to its Vgs = 0 current sits near zero Vds, so step 2 must also raise their current or their length.
 - The comparator's nmos load is marked Vds-matched, since both load nodes sit at one voltage at the trip point. The comparator step must show that at ff_hot.
 
+Filter of study step 2
+~~~~~~~~~~~~~~~~~~~~~~
+
+The built filter keeps the pmos pair and divides its branch currents on the pmos side. Its sink on REF and a replica share gate and source, matched cascodes hold their drains at one voltage, and a loop on the replica node sets their gate. It settles within 27 ms at tt and at ss_cold from 0.4 V, with tau of 6.51 ms at tt. At 0.6 V and tt its offset over the 36 converged samples of 40 has a mean of -3.08 mV and a sigma of 1.20 mV. It draws 15.6 nA at tt with IBF, and has 2740 um2 of gate. It fails at ff_hot, at the top of IN's range at ss_cold and on REF's leakage budget, and the plan's three candidates were weighed but not simulated. doc/filter_study.rst holds the figures, the attempts and the next changes. signoff/pending keeps each miss.
+
 Cases from the second reading of the plan
 -----------------------------------------
 
@@ -188,13 +193,13 @@ We use the plan's time constants at the three corners, 6.5 ms at tt, 5.6 ms at s
    * - C2
      - input range, comparator and filter pairs, settle and pulses at 0.3 V and 0.9 V, flash taps
      - yes, and the gap is larger than filed
-     - not built, sizing code, filter and comparator steps
+     - run and failing for the filter at ss_cold, comparator not built
      - slicer-review:c2-input-range-floor
    * - C3
      - settle, row settle
      - yes
-     - not built, settle bench in step 2
-     - slicer-review:c3-settle-final-value
+     - run, the bench takes the final value from an operating point and fails an unsettled REF
+     - none, the row is closed
    * - C4
      - OUT port, comparator, every slicer bench
      - yes, one figure depends on an undefined measuring point
@@ -248,7 +253,7 @@ C2. The input pairs are sized for a narrower range than IN's port
 - The comparator's topology is chosen from that table before the comparator is sized, and so is the filter's pair. A complementary pair or a level shift may be needed.
 - Project tests run the pulses bench at DC levels 0.3 V and 0.9 V at all three corners. The square wave is among their shapes, since it holds IN at 0.251 V and 0.920 V for half of each cycle. Their time goes into the CI time table.
 
-**State.** Not built. The sizing code of step 1 does not hold the headroom rule. Step 2 builds the headroom table with the input range and applies it to the filter's pair, and the comparator step applies it to the comparator. The tests at 0.3 V and 0.9 V come with the pulses bench. The flash release checks its own taps.
+**State.** Run and failing for the filter. python/filter_study.py headroom sweeps IN from 0.25 V to 0.92 V. The built filter's pmos pair keeps 4.66 UT or more at ff 85 C with 1.08 V, and the sweep does not converge at ss_cold, where REF - IN reaches -26.9 mV at 0.9 V (doc/filter_study.rst). The comparator step applies the table to the comparator. The tests at 0.3 V and 0.9 V come with the pulses bench. The flash release checks its own taps.
 
 **Pending key** ``slicer-review:c2-input-range-floor``. The headroom table, the comparator's topology and the pulse tests at 0.3 V and 0.9 V are not built, and in our device run a plain pmos pair did not meet the range.
 
@@ -267,7 +272,7 @@ C3. A far too slow filter can pass the settling row
 
 **Rule.** The settle bench takes the final value from a separate operating point at the stepped IN, at the same corner, sample and tolerances. It runs the transient for a stated time beyond 50 ms, prints the time after which REF stays within 5 mV of that value, and fails if REF is not within 5 mV of it at the end of the run. The operating point leaves the comparator near its trip point, and the comparator's state changes the gate current of its REF device by part of the 1.0 pA budget. The two values may therefore differ by up to about 1 mV, which the 5 mV band absorbs.
 
-**State.** Not built. The settle bench comes with the filter topology in step 2 of the slicer study.
+**State.** Run and passing. benches/slicer/settle.sp takes the final value from an operating point at the stepped IN, runs 80 ms after the step and prints the word failed when REF ends more than 5 mV from that value. It also fails a REF that never leaves the band. python/tests/test_settle.py feeds the same measure a trace that moves 8 mV in 60 ms toward a value 100 mV away, which fails, and a tanh-law trace that agrees with the hand integral. The pending row of this case is gone. The row settle itself stays open for the filter's own misses.
 
 **Pending key** ``slicer-review:c3-settle-final-value``. The settle bench is not built, and its final value must come from an operating point at the stepped IN, not from the end of the run.
 

@@ -1,5 +1,6 @@
-//! The registry of cells. Each cell lives in its own file under cells/ at the project's root.
+//! The registry of cells and blocks. Each lives in its own file under cells/ at the project's root.
 
+use crate::block::Block;
 use crate::cell::Cell;
 
 #[path = "../../../cells/mirror_l.rs"]
@@ -14,6 +15,8 @@ mod pair_l;
 mod pair_m;
 #[path = "../../../cells/pair_s.rs"]
 mod pair_s;
+#[path = "../../../cells/slicer.rs"]
+mod slicer;
 
 pub const ALL: [(&str, fn() -> Cell); 6] = [
     ("pair_s", pair_s::pair_s),
@@ -24,6 +27,8 @@ pub const ALL: [(&str, fn() -> Cell); 6] = [
     ("mirror_l", mirror_l::mirror_l),
 ];
 
+pub const BLOCKS: [(&str, fn() -> Block); 1] = [("slicer", slicer::slicer)];
+
 pub fn find(name: &str) -> Result<Cell, String> {
     ALL.iter()
         .find(|(known, _)| *known == name)
@@ -31,5 +36,16 @@ pub fn find(name: &str) -> Result<Cell, String> {
         .ok_or_else(|| {
             let names: Vec<&str> = ALL.iter().map(|(known, _)| *known).collect();
             format!("unknown cell '{name}'; the cells are {}", names.join(", "))
+        })
+}
+
+pub fn find_block(name: &str) -> Result<Block, String> {
+    BLOCKS
+        .iter()
+        .find(|(known, _)| *known == name)
+        .map(|(_, make)| make())
+        .ok_or_else(|| {
+            let names: Vec<&str> = BLOCKS.iter().map(|(known, _)| *known).collect();
+            format!("unknown block '{name}'; the blocks are {}", names.join(", "))
         })
 }

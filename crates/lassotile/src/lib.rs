@@ -1,6 +1,8 @@
 //! lassotile: one typed description of a matched analog cell gives its SPICE netlist,
-//! its GDS layout and its LEF abstract, on IHP SG13G2.
+//! its GDS layout and its LEF abstract, on IHP SG13G2. A block of several cells and MIM
+//! capacitors gives its netlist only.
 
+pub mod block;
 pub mod cell;
 pub mod cells;
 pub mod device;
@@ -15,7 +17,7 @@ pub mod tech;
 pub mod tiler;
 
 use std::fs;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use lef21::LefPinUse;
 
@@ -60,23 +62,27 @@ pub fn build(cell: &Cell, kit: &str) -> Result<Built, String> {
 /// Write build/spice, build/gds, build/lef and build/report for one cell under a folder.
 pub fn write(cell: &Cell, built: &Built, folder: &Path) -> Result<(), String> {
     let name = &cell.name;
-    let file = |kind: &str, extension: &str| -> Result<std::path::PathBuf, String> {
-        let directory = folder.join(kind);
-        fs::create_dir_all(&directory).map_err(|error| format!("{}: {error}", directory.display()))?;
-        Ok(directory.join(format!("{name}.{extension}")))
-    };
-    let save = |path: std::path::PathBuf, text: &str| fs::write(&path, text).map_err(|error| format!("{}: {error}", path.display()));
-
-    save(file("spice", "spice")?, &built.netlist)?;
-    save(file("lef", "lef")?, &built.lef)?;
-    let path = file("gds", "gds")?;
+    save(&view_path(folder, "spice", name, "spice")?, &built.netlist)?;
+    save(&view_path(folder, "lef", name, "lef")?, &built.lef)?;
+    let path = view_path(folder, "gds", name, "gds")?;
     gds::library(name, &built.drawing)
         .save(&path)
         .map_err(|error| format!("{}: {error:?}", path.display()))?;
     save(
-        file("report", "txt")?,
+        &view_path(folder, "report", name, "txt")?,
         &format!("area_um2 = {:.4}\ngate_width_um = {:.3}\n", built.area_um2, built.gate_width_um),
     )
+}
+
+/// The path of one view under a folder, such as build/spice/pair_s.spice, with its folder made.
+pub(crate) fn view_path(folder: &Path, kind: &str, name: &str, extension: &str) -> Result<PathBuf, String> {
+    let directory = folder.join(kind);
+    fs::create_dir_all(&directory).map_err(|error| format!("{}: {error}", directory.display()))?;
+    Ok(directory.join(format!("{name}.{extension}")))
+}
+
+pub(crate) fn save(path: &Path, text: &str) -> Result<(), String> {
+    fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
 #[cfg(test)]
@@ -89,6 +95,15 @@ mod tests {
             let built = build(&make(), tech::KIT).unwrap_or_else(|error| panic!("{name}: {error}"));
             assert!(built.area_um2 > 0.0, "{name}");
             assert!(built.netlist.contains(&format!(".subckt {name} ")), "{name}");
+        }
+    }
+
+    #[test]
+    fn every_block_builds() {
+        for (name, make) in cells::BLOCKS {
+            let built = block::build(&make(), tech::KIT).unwrap_or_else(|error| panic!("{name}: {error}"));
+            assert!(built.netlist.contains(&format!(".subckt {name} ")), "{name}");
+            assert!(cells::find(name).is_err(), "{name} is both a cell and a block");
         }
     }
 

@@ -1,11 +1,12 @@
 use std::path::Path;
 use std::process::ExitCode;
 
-use lassotile::{build, cells, sizing, tech, write};
+use lassotile::{block, build, cells, sizing, tech, write};
 
 const USAGE: &str = "usage:
-  lassotile build CELL [--kit KIT] [--out FOLDER]   netlist, GDS, LEF and report of a cell
-  lassotile list                                    the registered cells
+  lassotile build NAME [--kit KIT] [--out FOLDER]   netlist, GDS, LEF and report of a cell,
+                                                    or netlist and report of a block
+  lassotile list                                    the registered cells, then the blocks
   lassotile size slicer [--facts FILE] [--capacitance-pf C] [--tau-ms TAU]
                                                     currents, pair areas, mirror margins and leakage";
 
@@ -13,6 +14,9 @@ fn run(arguments: &[String]) -> Result<(), String> {
     match arguments.first().map(String::as_str) {
         Some("list") => {
             for (name, _) in cells::ALL {
+                println!("{name}");
+            }
+            for (name, _) in cells::BLOCKS {
                 println!("{name}");
             }
             Ok(())
@@ -30,7 +34,15 @@ fn run(arguments: &[String]) -> Result<(), String> {
                     _ => return Err(format!("unknown option {flag}\n{USAGE}")),
                 }
             }
-            let cell = cells::find(name)?;
+            if let Ok(block) = cells::find_block(name) {
+                let built = block::build(&block, &kit)?;
+                block::write(&block, &built, Path::new(&out))?;
+                println!("{name}.devices = {}", built.devices);
+                println!("{name}.gate_area_um2 = {:.4}", built.gate_area_um2);
+                println!("{name}.capacitor_area_um2 = {:.4}", built.capacitor_area_um2);
+                return Ok(());
+            }
+            let cell = cells::find(name).map_err(|error| format!("{error}\n{}", cells::find_block(name).unwrap_err()))?;
             let built = build(&cell, &kit)?;
             write(&cell, &built, Path::new(&out))?;
             println!("{name}.area_um2 = {:.4}", built.area_um2);

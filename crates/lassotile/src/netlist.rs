@@ -1,5 +1,6 @@
-//! The SPICE writer: one subcircuit a cell, in the kit's model names.
+//! The SPICE writer: one subcircuit a cell or block, in the kit's model names.
 
+use crate::block::{Block, CAPACITOR_MODEL};
 use crate::cell::{Cell, DUMMY};
 use crate::tech;
 use crate::tiler::TiledRow;
@@ -13,18 +14,53 @@ pub fn micrometres(dbu: i64) -> String {
 /// One instance a matched device with all its fingers (w is the total width, ng the
 /// finger count, as the kit's models take them), and one a dummy finger.
 pub fn write(cell: &Cell, rows: &[TiledRow], source: &str) -> Result<String, String> {
+    let mut text = format!("* {} from {source}, written by lassotile build\n", cell.name);
+    text.push_str(&format!(".subckt {} {}\n", cell.name, cell.ports.join(" ")));
+    push_devices(&mut text, cell, rows, "")?;
+    text.push_str(&format!(".ends {}\n", cell.name));
+    Ok(text)
+}
+
+/// One flat subcircuit of a block: every group's devices, named after their group, then the
+/// capacitors.
+pub fn write_block(block: &Block, source: &str) -> Result<String, String> {
+    let tiled = block.tile()?;
+    let mut text = format!("* {} from {source}, written by lassotile build\n", block.name);
+    text.push_str(&format!(".subckt {} {}\n", block.name, block.ports.join(" ")));
+
+    // GROUPS
+    for (group, rows) in block.groups.iter().zip(&tiled) {
+        push_devices(&mut text, group, rows, &format!("{}_", group.name))?;
+    }
+
+    // CAPACITORS
+    for capacitor in &block.capacitors {
+        text.push_str(&format!(
+            "X{} {} {} {CAPACITOR_MODEL} w={}u l={}u\n",
+            capacitor.name,
+            capacitor.plus,
+            capacitor.minus,
+            micrometres(tech::from_um(capacitor.width)?),
+            micrometres(tech::from_um(capacitor.length)?)
+        ));
+    }
+    text.push_str(&format!(".ends {}\n", block.name));
+    Ok(text)
+}
+
+/// The instance lines of a cell's matched devices, then of its dummies, each name after X
+/// starting with the prefix.
+fn push_devices(text: &mut String, cell: &Cell, rows: &[TiledRow], prefix: &str) -> Result<(), String> {
     let width = tech::from_um(cell.unit.width)?;
     let length = micrometres(tech::from_um(cell.unit.length)?);
     let model = cell.unit.model();
-    let mut text = format!("* {} from {source}, written by lassotile build\n", cell.name);
-    text.push_str(&format!(".subckt {} {}\n", cell.name, cell.ports.join(" ")));
 
     // MATCHED DEVICES
     let fingers = cell.fingers();
     for device in &cell.devices {
         let count = fingers[&device.letter] as i64;
         text.push_str(&format!(
-            "X{} {} {} {} {} {model} w={}u l={length}u ng={count}\n",
+            "X{prefix}{} {} {} {} {} {model} w={}u l={length}u ng={count}\n",
             device.letter,
             device.drain,
             device.gate,
@@ -40,7 +76,7 @@ pub fn write(cell: &Cell, rows: &[TiledRow], source: &str) -> Result<String, Str
         for finger in row.fingers.iter().filter(|finger| finger.letter == DUMMY) {
             number += 1;
             text.push_str(&format!(
-                "X{DUMMY}{number} {} {} {} {} {model} w={}u l={length}u ng=1\n",
+                "X{prefix}{DUMMY}{number} {} {} {} {} {model} w={}u l={length}u ng=1\n",
                 finger.left,
                 finger.gate,
                 finger.right,
@@ -49,8 +85,7 @@ pub fn write(cell: &Cell, rows: &[TiledRow], source: &str) -> Result<String, Str
             ));
         }
     }
-    text.push_str(&format!(".ends {}\n", cell.name));
-    Ok(text)
+    Ok(())
 }
 
 /// Sum of w over every instance of a netlist that this writer made, in micrometres.

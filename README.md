@@ -2,7 +2,7 @@
 
 lassotile is a layout generator for matched analog structures on the IHP SG13G2 open process kit. One typed description of a cell gives its SPICE netlist, its GDS layout and its LEF abstract, so the schematic that LVS compares against is written apart from the layout by the same description. Its first user is a pixel slicer for a temporal-frequency imager, followed by a column flash converter.
 
-Release 0.1 holds the primitives. This tree has the ABBA differential pair and the interdigitated nmos current mirror at three sizes each, and the first step of the slicer study for release 0.2.
+Release 0.1 holds the primitives. This tree has the ABBA differential pair and the interdigitated nmos current mirror at three sizes each, and the first two steps of the slicer study for release 0.2.
 
 | Cell | Devices | Fingers of 2 um by 1 um | Pattern, bottom row first |
 |---|---|---|---|
@@ -23,7 +23,7 @@ D is a dummy finger. Its gate sits on the bulk and both its strips on the net of
     make facts-check  # reruns it into build/facts and compares with the committed files
     make size         # sizes the slicer from the process facts
 
-`lassotile build CELL` builds one cell, and `lassotile list` names them. Each cell lives in its own file under cells/.
+`lassotile build CELL` builds one cell, and `lassotile list` names them. Each cell lives in its own file under cells/. The slicer is a block of matched groups and a capacitor, and its build writes only build/spice/slicer.spice and build/report/slicer.txt until it has a layout.
 
 ## Tools
 
@@ -32,7 +32,7 @@ The project needs these on the machine. .ci/run installs the Python packages and
 - `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off.
 - Rust 1.95 with cargo, and the crates gds21 and lef21.
 - Python 3.11 with numpy, pytest and the klayout module.
-- ngspice, which the devices bench and the stimulus test run with PDK=ihp-sg13g2 and the kit's .spiceinit beside each deck, and Magic, Netgen and KLayout, which signoff runs, with the IHP SG13G2 kit under $PDK_ROOT.
+- ngspice, which the devices bench, the filter study and the Python tests run with PDK=ihp-sg13g2 and the kit's .spiceinit beside each deck, and Magic, Netgen and KLayout, which signoff runs, with the IHP SG13G2 kit under $PDK_ROOT.
 
 ## Slicer study, step 1
 
@@ -49,11 +49,23 @@ The sizing code sizes a starting point, the plan's first filter candidate with t
 
 Two figures of the devices bench differ from the plan's by more than 20%. The pmos current per square at Vgs = 0 is 2.16 pA at tt and 154 pA at ff 85 C against 4.6 pA and 0.20 nA. The plan's figures match the drain current, which includes the gate current that tunnels to the drain. doc/process_facts.md gives both.
 
+## Slicer study, step 2
+
+The filter is built as the slicer cell in cells/slicer.rs, and doc/filter_study.rst gives its design, its figures at three corners, the candidates and the misses.
+
+| Part | Files | What it does |
+|---|---|---|
+| Slicer cell | cells/slicer.rs, crates/lassotile/src/block.rs | the filter as tiler-drawable groups with its 8 pF cap_cmim, netlisted as one flat subcircuit with ports IN, REF, IBF, VDD and VSS |
+| Settle bench | benches/slicer/settle.sp, benches/slicer/settle_measure.inc, python/settle.py | REF's settling after a 100 mV step, against a final value from an operating point at the stepped IN. python/settle.py feeds a recorded trace to the same measure for its tests |
+| Filter study | python/filter_study.py | REF - IN and supply current, the headroom sweep, the terminals on REF, tau, the mismatch offset and the tolerance check of a filter subcircuit |
+
+The filter settles in 21 ms to 27 ms at tt and at ss_cold from 0.4 V. It gives no settling time at ff_hot, where REF falls to about 0.07 V, and from 0.8 V to 0.9 V at ss_cold, where its pmos pair runs out of headroom. Those misses and the REF leakage at tt from 0.8 V stand on signoff/pending.
+
 ## Sign-off
 
 signoff/primitives.toml includes signoff/primitives.limits.toml, a copy of the shared lock made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root. The slicer and flash limits came along with it. `signoff run` compares the copies with the lock by itself.
 
-signoff/slicer.toml includes the slicer's limits with no layout yet. Its rows have no bench or schematic, so each stands on signoff/pending and `make test` ends that run with SIGNOFF OPEN. The stretch rows, the slicer's cell, views and planted faults stand there under the project's own keys.
+signoff/slicer.toml includes the slicer's limits with no layout yet. Only the settle bench exists, and it runs on the schematic at three corners. Every row stands on signoff/pending, so `make test` ends that run with SIGNOFF OPEN. The stretch rows, the slicer's views and planted faults and the filter's misses stand there under the project's own keys.
 
 The lock sets no row for the primitives, so the project adds its own, each simulated by signoff on the extracted netlist.
 
@@ -89,9 +101,9 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
     cells/                              one cell per file
     benches/primitives/                 ngspice decks of the project's own rows
     benches/devices/                    the devices bench and the process facts file
-    benches/slicer/                     the slicer's stimulus include
+    benches/slicer/                     the slicer's stimulus include and settle bench
     python/                             figure checks, the stimulus, and their tests
     tests/cases/, tests/fixtures/       test inputs we write, and saved tool output
-    doc/                                design notes, process facts, the review table
+    doc/                                design notes, process facts, the filter study, the review table
     signoff/                            configurations, locked limits, pending
     .ci/run                             CI
