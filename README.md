@@ -93,11 +93,11 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
 
 ## CI
 
-.ci/run installs numpy, pytest and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone with an empty HOME and the run held to 2 cores by taskset, two runs of this tree took 64 s and 62 s, of which `make test` took 60 s and 59 s. The devices bench's rerun in `make facts-check` takes about 5 s of that.
+.ci/run installs numpy, pytest and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone with an empty HOME and the run held to 2 cores by taskset, a run of this tree took 2 min 17 s. Its `signoff run signoff/slicer.toml` spent 75 s in the spec check, which runs the settle bench's twelve points, and the devices bench's rerun in `make facts-check` takes about 5 s.
 
 ## Repository
 
-    Cargo.toml, crates/lassotile/src/   the generator: tech, geometry, cell, device, primitive, tiler, router, netlist, gds, lef, sizing
+    Cargo.toml, crates/lassotile/src/   the generator: tech, geometry, cell, block, device, primitive, tiler, router, netlist, gds, lef, sizing
     cells/                              one cell per file
     benches/primitives/                 ngspice decks of the project's own rows
     benches/devices/                    the devices bench and the process facts file
