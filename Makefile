@@ -39,7 +39,7 @@ facts-check:
 
 # SLICER SIZING, REFUSED WHILE A RULE IS BROKEN
 size: generator
-	$(LASSOTILE) size slicer
+	$(LASSOTILE) size slicer --candidate tracking_replica
 
 clean:
 	rm -rf build

@@ -29,30 +29,58 @@ pub fn slicer() -> Block {
     // BIAS FROM THE IBF DIODE
     block.group(group(
         "bias",
-        Mos::pmos(1.0, 10.0),
-        "VDD",
-        MirrorBranch,
-        &[('A', ["IBF", "IBF", "VDD"]), ('B', ["TAIL", "IBF", "VDD"]), ('C', ["LOOPTAIL", "IBF", "VDD"])],
-        &["DAABBCCCCBBAAD"],
-    ));
-    block.group(group(
-        "references",
         Mos::pmos(0.5, 20.0),
         "VDD",
         MirrorBranch,
-        &[('A', ["GC", "IBF", "VDD"]), ('B', ["VR", "IBF", "VDD"])],
-        &["DABBBBAD"],
+        &[
+            ('A', ["IBF", "IBF", "VDD"]),
+            ('B', ["TAIL", "IBF", "VDD"]),
+            ('C', ["NBIAS", "IBF", "VDD"]),
+            ('E', ["LOOPTAIL", "IBF", "VDD"]),
+        ],
+        &["DAABBCCEEEECCBBAAD"],
+    ));
+    block.group(group("cascode_bias", Mos::pmos(0.5, 100.0), "VDD", MirrorBranch, &[('A', ["GC", "IBF", "VDD"])], &["DAAD"]));
+
+    // STANDING CURRENTS
+    // Equal pmos currents into REF and R keep the sink well above its Vgs = 0 current at ff 85 C.
+    // Two rows end on VDD, so no dummy's p+ diffusion leaks into REF or R.
+    block.group(group(
+        "standing",
+        Mos::pmos(0.3, 120.0),
+        "VDD",
+        MirrorBranch,
+        &[('A', ["REF", "IBF", "VDD"]), ('B', ["R", "IBF", "VDD"])],
+        &["DAABBD", "DBBAAD"],
     ));
 
-    // INPUT PAIR
+    // INPUT PAIRS
+    // The nmos pair takes over at the top of IN's range at ss_cold, where the pmos tail runs out of headroom.
     block.group(group(
-        "pair",
-        Mos::pmos(10.0, 2.0),
+        "pmos_pair",
+        Mos::pmos(0.3, 12.0),
         "VDD",
         PairSide,
         &[('A', ["D1", "IN", "TAIL"]), ('B', ["D2", "REF", "TAIL"])],
         &["DABBAD"],
     ));
+    block.group(group(
+        "nmos_pair",
+        Mos::nmos(0.3, 20.0),
+        "VSS",
+        PairSide,
+        &[('A', ["U2", "IN", "NTAIL"]), ('B', ["U1", "REF", "NTAIL"])],
+        &["DABBAD"],
+    ));
+    block.group(group(
+        "nmos_tail",
+        Mos::nmos(0.3, 200.0),
+        "VSS",
+        MirrorBranch,
+        &[('A', ["NBIAS", "NBIAS", "VSS"]), ('B', ["NTAIL", "NBIAS", "VSS"])],
+        &["DABBAD"],
+    ));
+    block.group(group("loop_nmos_tail", Mos::nmos(0.3, 200.0), "VSS", MirrorBranch, &[('A', ["LOOPNTAIL", "NBIAS", "VSS"])], &["DAAD"]));
 
     // BRANCH MIRRORS
     block.group(group(
@@ -73,7 +101,7 @@ pub fn slicer() -> Block {
     ));
     block.group(group(
         "upper",
-        Mos::pmos(1.0, 10.0),
+        Mos::pmos(2.0, 10.0),
         "VDD",
         MirrorBranch,
         &[('A', ["U1", "U1", "VDD"]), ('B', ["U2", "U2", "VDD"])],
@@ -81,47 +109,69 @@ pub fn slicer() -> Block {
     ));
 
     // DIVIDED COPIES INTO REF AND THE REPLICA
+    // Two rows again, so that the dummies sit on VDD.
     block.group(group(
         "divided",
         Mos::pmos(0.3, 160.0),
         "VDD",
         MirrorBranch,
         &[('A', ["REF", "U2", "VDD"]), ('B', ["R", "U1", "VDD"])],
-        &["DBAABD"],
+        &["DAABBD", "DBBAAD"],
     ));
 
-    // SINK ON REF AND ITS REPLICA, VDS-MATCHED BY CASCODES
-    block.group(group(
-        "sink",
-        Mos::nmos(0.3, 400.0),
-        "VSS",
-        MirrorBranch,
-        &[('A', ["X", "G", "VSS"]), ('B', ["R2", "G", "VSS"])],
-        &["DABBAD"],
-    ));
-    block.group(group("cascode_ref", Mos::nmos(0.3, 200.0), "VSS", MirrorBranch, &[('A', ["REF", "GC", "X"])], &["DAAD"]));
-    block.group(group("cascode_replica", Mos::nmos(0.3, 200.0), "VSS", MirrorBranch, &[('A', ["R", "GC", "R2"])], &["DAAD"]));
+    // SINK ON REF AND ITS REPLICA, FOUR DEVICES IN SERIES EACH
+    let sink = |name: &str, pairs: &[(char, [&str; 3])]| group(name, Mos::nmos(0.3, 200.0), "VSS", MirrorBranch, pairs, &["DABBAD"]);
+    block.group(sink("sink_top", &[('A', ["X", "G", "S1"]), ('B', ["S1", "G", "S2"])]));
+    block.group(sink("sink_bottom", &[('A', ["S2", "G", "S3"]), ('B', ["S3", "G", "VSS"])]));
+    block.group(sink("replica_top", &[('A', ["R2", "G", "T1"]), ('B', ["T1", "G", "T2"])]));
+    block.group(sink("replica_bottom", &[('A', ["T2", "G", "T3"]), ('B', ["T3", "G", "VSS"])]));
+
+    // CASCODES
+    // Matched cascodes at equal currents hold X and R2 at one voltage, so the sink and its replica
+    // see one Vds. They are wide, because narrow ones left X near 10 mV at ss_cold.
+    block.group(group("cascode_ref", Mos::nmos(0.75, 2.5), "VSS", MirrorBranch, &[('A', ["REF", "GC", "X"])], &["DAAD"]));
+    block.group(group("cascode_replica", Mos::nmos(0.75, 2.5), "VSS", MirrorBranch, &[('A', ["R", "GC", "R2"])], &["DAAD"]));
 
     // REPLICA LOOP
+    // Complementary pairs compare R with IN over IN's whole range and set G through its diode, so
+    // that R follows IN and the leakage of the replica's devices matches that of REF's.
     block.group(group(
-        "loop",
-        Mos::pmos(2.0, 10.0),
+        "loop_pmos",
+        Mos::pmos(0.3, 12.0),
         "VDD",
         PairSide,
-        &[('A', ["G", "VR", "LOOPTAIL"]), ('B', ["VSS", "R", "LOOPTAIL"])],
+        &[('A', ["G", "IN", "LOOPTAIL"]), ('B', ["VSS", "R", "LOOPTAIL"])],
         &["DABBAD"],
     ));
     block.group(group(
+        "loop_nmos",
+        Mos::nmos(0.3, 20.0),
+        "VSS",
+        PairSide,
+        &[('A', ["LOOPMIRROR", "R", "LOOPNTAIL"]), ('B', ["LOOPSINK", "IN", "LOOPNTAIL"])],
+        &["DABBAD"],
+    ));
+    block.group(group(
+        "loop_mirror",
+        Mos::pmos(1.0, 10.0),
+        "VDD",
+        MirrorBranch,
+        &[('A', ["LOOPMIRROR", "LOOPMIRROR", "VDD"]), ('B', ["G", "LOOPMIRROR", "VDD"])],
+        &["DABBAD"],
+    ));
+    block.group(group("loop_return", Mos::pmos(1.0, 10.0), "VDD", MirrorBranch, &[('A', ["LOOPSINK", "LOOPSINK", "VDD"])], &["DAAD"]));
+    block.group(group(
         "diodes",
-        Mos::nmos(0.3, 100.0),
+        Mos::nmos(0.3, 200.0),
         "VSS",
         MirrorBranch,
         &[('A', ["G", "G", "VSS"]), ('B', ["GC", "GC", "VSS"])],
-        &["DABBAD"],
+        &["DAABBAAD"],
     ));
-    block.group(group("loop_reference", Mos::pmos(0.3, 160.0), "VDD", MirrorBranch, &[('A', ["VSS", "VSS", "VR"])], &["DAAD"]));
 
-    // CAPACITOR
+    // CAPACITORS
+    // The replica node needs 1 pF, or the loop breaks into a limit cycle on G after an input step.
     block.capacitor("CREF", "REF", "VSS", 73.0, 73.0);
+    block.capacitor("CR", "R", "VSS", 26.0, 26.0);
     block
 }

@@ -1,56 +1,67 @@
 Slicer study, step 2: the filter
 ================================
 
-The filter of the slicer is an OTA-C unity-gain follower. REF follows IN through an 8 pF cap_cmim with tau = C / gm_eff near 6.5 ms at tt. This note gives the topology we built as the slicer cell, the figures it reaches at tt, ss_cold and ff_hot, the candidates we weighed, and what is still missing. Every figure names the command that made it. The commands run from the project's root after ``make``, and ``python3 python/filter_study.py build/spice/slicer.spice --cell slicer --ibf 3.4e-9`` is written FS below.
+The filter of the slicer is an OTA-C unity-gain follower. REF follows IN through an 8 pF cap_cmim, and tau = C / gm_eff lies between 2.2 ms and 14 ms at every corner and crossing. This note describes the filter we built as the slicer cell and gives its figures at tt, ss_cold and ff_hot. It then compares it with two rival candidates, and ends with the choice.
+
+Every figure names the command that made it. The commands run from the project's root after ``make``. FS stands for ``python3 python/filter_study.py build/spice/slicer.spice --cell slicer --ibf 2e-9``, which measures the slicer cell with 2 nA drawn from IBF. The rivals are measured with the same tool on their own files, named in the section "Candidates".
 
 The design
 ----------
 
-cells/slicer.rs describes the slicer as a block of matched groups, which ``lassotile build slicer`` netlists into build/spice/slicer.spice. Every group is a row that the tiler can draw, with fingers of at least 0.3 um and an even count of each device per row.
+cells/slicer.rs describes the slicer as a block of matched groups and two capacitors, and ``lassotile build slicer`` netlists it into build/spice/slicer.spice. Every group is a row that the tiler can draw, with fingers of at least 0.3 um and an even count of each device in each row.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - Devices, W and L per finger in um
+     - Devices, W/L per finger in um, fingers
      - Role
    * - bias
-     - pmos 1/10, IBF diode, tail copy and loop tail copy, four fingers each
-     - tail and loop currents equal to IBF
-   * - references
-     - pmos 0.5/20, two fingers into GC and four into VR
-     - bias of the cascode gate and of the loop reference
-   * - pair
-     - pmos 10/2, two fingers a side, well at VDD
-     - input pair on IN and REF
+     - pmos 0.5/20, four fingers each: the IBF diode and its copies into TAIL, NBIAS and LOOPTAIL
+     - the tails of both input pairs and of the loop, each equal to IBF
+   * - cascode_bias
+     - pmos 0.5/100, two fingers into GC
+     - bias of the cascode gate
+   * - standing
+     - pmos 0.3/120, four fingers into REF and four into R, in two rows
+     - equal standing currents into REF and the replica node R
+   * - pmos_pair
+     - pmos 0.3/12, two fingers a side, well at VDD
+     - input pair for the lower part of IN's range
+   * - nmos_pair, nmos_tail, loop_nmos_tail
+     - nmos 0.3/20 pair, two fingers a side, and nmos 0.3/200 tail mirror
+     - input pair for the upper part of IN's range
    * - lower_in, lower_ref
      - nmos 0.3/100, diode and copy of two fingers each
-     - branch currents turned up to the pmos diodes
+     - turn the pmos pair's branch currents up to the pmos diodes
    * - upper
-     - pmos 1/10, two fingers a side
-     - pmos diodes of the two branches
+     - pmos 2/10, two fingers a side
+     - pmos diodes U1 and U2, where both pairs' branch currents meet
    * - divided
-     - pmos 0.3/160, two fingers into REF and two into the replica node R
+     - pmos 0.3/160, four fingers into REF and four into R, in two rows
      - the branch currents divided by about 53
-   * - sink
-     - nmos 0.3/400, two fingers each, sources on VSS
-     - the sink on REF and its replica, one gate G
+   * - sink_top, sink_bottom, replica_top, replica_bottom
+     - nmos 0.3/200, four devices of two fingers in series for each stack
+     - the sink on REF and its replica on R, one gate G, sources on VSS
    * - cascode_ref, cascode_replica
-     - nmos 0.3/200, two fingers each, gate GC
+     - nmos 0.75/2.5, two fingers each, gate GC
      - hold the sink's drain X at the replica's drain R2
-   * - loop
-     - pmos 2/10 pair on R and VR, tail from the bias group
-     - sets G so that the replica sinks what R receives
-   * - diodes, loop_reference
-     - nmos 0.3/100 diodes on G and GC, pmos 0.3/160 diode from VR to VSS
-     - loop load and the two bias voltages
-   * - CREF
-     - cap_cmim 73 x 73 um
-     - 8 pF from REF to VSS
+   * - loop_pmos, loop_nmos, loop_mirror, loop_return, diodes
+     - pmos 0.3/12 and nmos 0.3/20 pairs on R and IN, pmos 1/10 mirrors, nmos 0.3/200 diodes on G and GC
+     - the replica loop, which sets G
+   * - CREF, CR
+     - cap_cmim 73 x 73 um and 26 x 26 um
+     - 8 pF from REF to VSS and 1 pF from R to VSS
 
-In normal operation the pair's branch currents reach the pmos diodes through the nmos mirrors. One divided copy pushes the REF-side branch into REF, and the other pushes the IN-side branch into R. The sink on REF and its replica share their gate and their source, and matched cascodes at equal current hold their drains at one voltage, so the sink pulls from REF what the replica sinks from R. The loop compares R with VR and moves G until the replica takes all that R receives. No device has both its gate and its drain on REF.
+In normal operation the two input pairs compare IN with REF. The pmos pair's branch currents reach the pmos diodes U1 and U2 through the nmos mirrors, and the nmos pair's drains sit on U1 and U2 directly. One divided copy pushes U2's current into REF and the other pushes U1's current into R. The sink on REF and its replica share gate and source, and the matched cascodes hold their drains at one voltage. The sink therefore pulls from REF what the replica takes from R.
 
-The bench draws 3.4 nA from IBF, which sets tau at tt to 6.5 ms. ``lassotile build slicer`` reports 51 devices with dummies, 2740 um2 of gate and 5329 um2 of capacitor.
+- The loop compares R with IN through its own complementary pair and moves G until the replica takes all that R receives. R then sits within about 20 mV of REF at tt and ff_hot, so every gate and diffusion on REF has an identical partner on R at nearly the same voltages, and their leakage cancels (section "REF leakage").
+- The standing currents keep the sink and its replica well above their Vgs = 0 current at ff 85 C.
+- The pmos pair works from 0.25 V up, and the nmos pair to 0.92 V. The pmos pair's tail runs out of headroom near the top of IN's range at ss_cold, and the nmos pair's tail near the bottom (section "Input range").
+- CR keeps the loop stable. Without it, a transient with a 5 mV step at tt and 0.6 V left G swinging 82 mV and REF 5 mV peak to peak from 20 ms to 30 ms after the step, and with it G and REF stayed within 0.02 mV and 0.1 mV. We ran the same step with CR at ss_cold and ff_hot and saw no oscillation.
+- No device has both its gate and its drain on REF.
+
+``lassotile build slicer`` reports 91 devices with dummies, 4618 um2 of gate area with dummies, and 6005 um2 of capacitor. The bench draws 2 nA from IBF.
 
 Figures at three corners
 ------------------------
@@ -63,88 +74,255 @@ Figures at three corners
      - ss_cold
      - ff_hot
      - Command
-   * - tau from a 5 mV step at 0.6 V (ms)
-     - 6.51
-     - 7.18
-     - 11.66, with REF near VSS
-     - FS tau
+   * - tau from a 5 mV step at 0.3, 0.6 and 0.9 V (ms)
+     - 4.74, 4.68, 5.16
+     - 5.53, 5.40, 10.88
+     - 3.73, 3.69, 3.68
+     - FS tau --level 0.3, 0.6, 0.9
    * - REF - IN at 0.3, 0.4, 0.8 and 0.9 V (mV)
-     - -0.8, -1.4, -5.2, -6.7
-     - 0.05, -0.09, -1.2, -26.9
-     - -232, -332, -731, -831
-     - FS dc
+     - 0.25, 0.20, 0.13, 0.34
+     - 0.36, 0.23, 1.43, 1.40
+     - 0.87, 0.74, 0.52, 0.51
+     - FS dc --levels 0.3,0.4,0.8,0.9
+   * - REF - IN over 68 levels from 0.25 V to 0.92 V (mV)
+     - 0.13 to 0.50
+     - 0.11 to 1.62
+     - 0.50 to 0.98
+     - FS dc with those levels
    * - supply current at 0.4 V, IBF included (nA)
-     - 15.6
-     - 15.2
-     - 19.2
+     - 16.1
+     - 15.8
+     - 17.5
      - FS dc
-   * - offset, 40 samples at 0.6 V (mV)
-     - mean -3.08, sigma 1.20 over the 36 samples that converged
+   * - t_settle, 0.4 V up and down, 0.8 V up and down (ms)
+     - 16.8, 16.9, 18.4, 16.7
+     - 20.3, 20.4, 40.1, 28.8
+     - 12.8, 12.9, 12.7, 12.8
+     - FS settle, and signoff sim signoff/slicer.toml settle --schematic
+   * - net leakage into REF at 0.4 and 0.8 V (pA)
+     - 0.10, 0.12
      - not run
-     - not run
-     - FS mismatch --samples 40 --seed 1 --level 0.6
-   * - t_settle at 0.4 V, up and down (ms)
-     - 22.4, 21.6
-     - 25.9, 26.2
-     - no value
-     - signoff sim signoff/slicer.toml settle --schematic
-   * - t_settle at 0.8 V, up and down (ms)
-     - 23.5, 21.3
-     - transient aborted, 26.7
-     - no value
-     - signoff sim signoff/slicer.toml settle --schematic
-   * - sum of magnitudes on REF at 0.4 and 0.8 V (pA)
-     - 0.80, 4.12
-     - not run
-     - 18.2, 18.2
-     - FS leakage --levels 0.4,0.8 --corner ff_hot,tt
+     - 0.93, 0.72
+     - FS leakage, with and without --net r
 
-At ss_cold tau times 0.9 over 1.1 gives 5.9 ms for the crossing with bcs passives, inside the window of 2.2 ms to 14 ms. The crossing of ff_hot with wcs passives would give 14.2 ms from the ff_hot figure, but that figure belongs to a filter whose REF sits near VSS, so neither it nor the crossing counts as met.
+The 40 mismatch samples at tt and 0.6 V give a mean REF - IN of 0.02 mV and a sigma of 2.10 mV, so abs(mean) + 3 sigma is 6.31 mV (FS mismatch --samples 40 --seed 1 --level 0.6).
 
-The settle bench takes its final value from an operating point at the stepped IN and fails when REF ends more than 5 mV from it. python/tests/test_settle.py feeds the same measure a trace that moves 8 mV in 60 ms toward a final value 100 mV away, and the measure fails it. The same tests compare a tanh-law trace with the hand integral, 3.36 tau at 27 C.
+tau stays inside the window of 2.2 ms to 14 ms. Its least value is 3.68 ms at ff_hot and its greatest 10.88 ms at ss_cold with IN at 0.9 V, where only the nmos pair works. The crossings follow from the measured tau and the capacitor's 10%.
+
+- ss, -40 C with bcs passives is tau at ss_cold times 0.9 over 1.1, from 4.42 ms to 8.90 ms.
+- ff, 85 C with wcs passives is tau at ff_hot times 1.1 over 0.9, from 4.49 ms to 4.56 ms.
+
+The settle bench takes its final value from an operating point at the stepped IN and fails when REF ends more than 5 mV from it. Its worst case is 40.1 ms, from 0.8 V to 0.9 V at ss_cold, where tau is largest. By hand, the tanh law gives 3.36 tau to come within 5 mV of a 100 mV step at 27 C. With tau of 4.7 ms at tt that is 15.8 ms, and the bench gives 16.8 ms from 0.4 V to 0.5 V. python/tests/test_settle.py feeds the same measure a trace that moves 8 mV in 60 ms toward a final value 100 mV away, and the measure fails it.
+
+FS settle runs the bench's own control script and measure on any filter file, so it can measure the rivals too. On the slicer it agrees with signoff within 0.01 ms at every point.
 
 REF leakage
 -----------
 
-FS leakage lists every terminal on REF with its area, the voltages of its device and its current into REF from the model's operating point. At tt the sum of magnitudes is 0.80 pA at 0.4 V and 4.12 pA at 0.8 V. At 0.8 V the pair's REF gate passes -3.70 pA, because its drain sits 0.64 V below its gate. That breaks the budget of 1.0 pA at tt already, and it is the first fault to mend in this design.
+FS leakage lists every terminal on REF with its area, its device's voltages and its current into REF from the model's operating point. The gate current comes from a zero-volt source on the gate. Each drain current is split into channel, junction and gate overlap parts with the model's own currents, and the channel part is not counted as leakage. ``--net r`` lists the same for the replica node R.
 
-At ff_hot the filter does not hold REF near IN, so the ff_hot rows describe REF at about 0.07 V. There the pair's REF gate passes 12.6 pA, the p+ drain of the divided copy 4.05 pA and the cascode's gate overlap -1.41 pA. The comparison of REF - IN at ff_hot with the sum over gm_eff by hand is not meaningful until REF follows IN there, and we have not made it.
+At ff_hot with IN at 0.4 V the terminals on REF and their partners on R are these, in pA into the node.
 
-We moved the divided copies' pattern from DABBAD to DBAABD. With the REF copy at the row's ends its dummies put two more p+ strips on REF, 2.5 pA each at ff_hot, and now they sit on R.
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal on REF
+     - Area (um2)
+     - Into REF
+     - Partner on R
+     - Into R
+   * - standing copy, junction and overlap
+     - 0.41
+     - 5.89, 0.08
+     - standing copy into R
+     - 5.76, -0.02
+   * - divided copy, junction and overlap
+     - 0.41
+     - 5.89, 1.08
+     - divided copy into R
+     - 5.76, 0.95
+   * - pmos pair gate, drain at 0.05 V
+     - 7.2
+     - 0.40
+     - loop pmos gate, drain at VSS
+     - 0.18
+   * - nmos pair gate, drain at 1.18 V
+     - 12.0
+     - 0.77
+     - loop nmos gate, drain at 1.19 V
+     - 0.58
+   * - cascode, junction and overlap
+     - 0.51
+     - -0.04, -0.32
+     - replica cascode
+     - -0.04, -0.36
+   * - sum of magnitudes on REF
+     -
+     - 14.46
+     - sum of magnitudes on R
+     - 13.65
+   * - signed sum
+     -
+     - 13.75
+     - signed sum
+     - 12.82
+
+The replica sinks all that reaches R, leakage included, and the sink copies it from REF. What moves REF is therefore the signed sum on REF minus the signed sum on R. It is 0.93 pA at 0.4 V and 0.72 pA at 0.8 V at ff_hot, and 0.10 pA and 0.12 pA at tt, all within the budget of 1.0 pA. The sum of magnitudes on REF alone is 14.5 pA at ff_hot. It would break the budget if R did not follow REF, which is the fault of the rival with a fixed R below.
+
+By hand, gm_eff at ff_hot is 7.2 pF over 3.69 ms, 1.95 nS. The net 0.93 pA moves REF by +0.48 mV at 0.4 V, and 0.72 pA by +0.37 mV at 0.8 V. FS dc gives +0.74 mV and +0.52 mV. The signs agree, and the rest is the OTA's own systematic offset, which reads 0.13 mV to 0.20 mV at tt where the net leakage is near zero.
+
+The cancellation rests on partners that leak alike. The kit's mismatch models vary thresholds and not junction or tunnelling currents, so no sample here tests it. A 10% difference between partners would leave about 1.4 pA at ff_hot.
 
 Tolerances
 ----------
 
-FS tolerance --corner ff_hot --level 0.4 gives REF - IN of -331.9101 mV at abstol and gmin of 1e-15 and -331.9105 mV at 1e-16, 0.0003 mV apart. The agreement holds for the broken ff_hot state and has to be repeated once the filter works there.
+FS tolerance --corner ff_hot gives REF - IN of 0.7418 mV at abstol and gmin of 1e-15 and 0.7434 mV at 1e-16 with IN at 0.4 V, 0.0015 mV apart. At 0.8 V it gives 0.5204 mV and 0.5203 mV. Both agree within 0.1 mV.
 
 Input range
 -----------
 
-FS headroom --devices xpair_a,xpair_b,xbias_b sweeps IN from 0.25 V to 0.92 V. At ff 85 C with 1.08 V the least Vds is 7.01 UT for the IN device and 4.66 UT for the REF device, both at IN = 0.25 V, and 26.8 UT for the tail at 0.92 V. At ss_cold the sweep does not converge, so that half of the table is missing. FS dc shows the cause at the top, where REF - IN reaches -26.9 mV at 0.9 V as the pmos pair's tail runs out of headroom. The settle bench's transient from 0.8 V to 0.9 V at ss_cold aborts with a time step too small.
+FS headroom sweeps IN from 0.25 V to 0.92 V in 10 mV steps at ss_cold and at ff 85 C with 1.08 V, and gives the least |Vds| of each input and tail device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss_cold, least Vds (UT) at IN
+     - ff 85 C with 1.08 V, least Vds (UT) at IN
+   * - pmos pair, IN side and REF side
+     - 23.2 and 23.3 at 0.25 V
+     - 14.8 and 14.8 at 0.25 V
+   * - nmos pair, IN side and REF side
+     - 5.9 and 5.8 at 0.92 V
+     - 4.2 and 4.1 at 0.92 V
+   * - pmos tail
+     - 0.0 at 0.92 V
+     - 0.7 at 0.92 V
+   * - nmos tail
+     - 2.1 at 0.25 V
+     - 7.5 at 0.25 V
+
+Every input device keeps at least 4 UT over the whole span. The tails do not, because each pair hands over to the other at one end. Operating points on the same 68 levels show where each tail keeps 4 UT. At ss_cold the pmos tail does so from 0.25 V to 0.59 V and the nmos tail from 0.30 V to 0.92 V, and at ff 85 C with 1.08 V from 0.25 V to 0.76 V and over the whole span. Every level therefore has at least one pair with a full tail, and REF - IN stays within 3.4 mV over the span at both conditions (FS dc). A tail below 4 UT is the handover of a complementary pair, and the plan's rule of 4 UT for every tail cannot hold for one. It stands as a listed case on signoff/pending.
+
+Convergence
+-----------
+
+Operating points of this filter need care. At ss_cold the transient of the settle bench from 0.8 V to 0.9 V did not converge on its own operating point, while the op command at the same level did. Tighter reltol, vntol and abstol, more iterations and more gmin or source steps did not mend it. A shunt of 1e14 ohm from every node did, and we did not use it, because it adds 10 fA per volt to every node.
+
+- The settle bench therefore sets ngspice's transient fallback to run 200 ms, over 20 tau at every corner, where the default 10 us would leave REF far from its level. The fallback started REF at 0.80143 V, the op command's value at that level.
+- FS dc ran 816 operating points without the fallback, 68 levels at tt, ss_cold, ff_hot and ff 85 C with 1.08 V, each with IBF at 1.9, 2.0 and 2.1 nA, and every one converged.
+- Earlier sizes of the same topology failed on one to four of those levels. The pair length and the loop's diode moved those failures in ways we could not predict, so a later change of size must rerun that grid.
 
 Candidates
 ----------
 
-We weighed the plan's three candidates and the one built.
+We compared three candidates. The plan's first candidate is the pmos pair with a loop-driven sink. The plan's third candidate, complementary input pairs, came in two forms, with a fixed replica voltage and with a replica that follows IN.
 
-- The plan's first candidate drives the sink's gate from a loop that holds R at REF's voltage. The loop's own input pair then needs IN's whole range of 0.25 V to 0.92 V, which no single pair of one type meets at ss_cold and at ff 85 C with 1.08 V. We did not simulate it as a subcircuit.
-- The plan's second candidate fixes the sink's gate and drives its source. At 40 pA an nmos of our smallest drawable W/L needs about +0.19 V of Vgs at ss_cold and about -0.07 V at ff_hot, so the source would have to rise above the 0.16 V that leaves 4 UT below REF's floor of 0.28 V at ff_hot. We dropped it by that hand calculation.
-- The plan's third candidate, complementary input pairs, is the answer to the input range. We did not build it in this step.
-- The built candidate keeps the loop's input on R and a fixed VR, so the loop needs no wide input range, and matched cascodes give the sink and its replica equal Vds. It is the only candidate with figures above.
+- pmos_pair is the first attempt of this step, in benches/slicer/study/pmos_pair.spice (subcircuit pmos_pair_filter, IBF 3.4 nA). It has a pmos pair only, long narrow sink devices and a loop that holds R at a fixed VR.
+- fixed_replica is in benches/slicer/study/fixed_replica.spice (subcircuit fixed_replica_filter, IBF 2 nA). It has the complementary pairs, the standing currents and the cascoded sink of the chosen filter, with a loop that holds R at a fixed VR.
+- tracking_replica is the slicer cell.
 
-None of the candidates was sized by ``lassotile size slicer``, which still describes the plan's starting point only.
+.. list-table::
+   :header-rows: 1
 
-Misses
-------
+   * - Figure
+     - pmos_pair
+     - fixed_replica
+     - tracking_replica
+   * - tau at 0.6 V, tt, ss_cold, ff_hot (ms)
+     - 6.51, 7.18, 11.66 with REF near VSS
+     - 5.31, 6.18, 3.71
+     - 4.68, 5.40, 3.69
+   * - REF - IN at 0.3 V to 0.9 V, tt (mV)
+     - -0.8 to -6.7
+     - +2.3 to -4.8
+     - 0.13 to 0.34
+   * - REF - IN at 0.3 V to 0.9 V, ss_cold (mV)
+     - +0.05 to -26.9
+     - +5.9 to -10.6
+     - 0.23 to 1.43
+   * - REF - IN at 0.3 V to 0.9 V, ff_hot (mV)
+     - -232 to -831
+     - +2.7 to -9.3
+     - 0.51 to 0.87
+   * - offset at tt, 40 samples, mean and sigma (mV)
+     - -3.08 and 1.20, 36 samples converged
+     - -1.60 and 2.27
+     - 0.02 and 2.10
+   * - t_settle, worst of 12 points (ms)
+     - 26.6, with ss_cold from 0.8 V up aborted and no value at ff_hot
+     - 46.7
+     - 40.1
+   * - supply current at tt and 0.4 V (nA)
+     - 15.6
+     - 16.0
+     - 16.1
+   * - gate area with dummies (um2)
+     - 2740
+     - 4211
+     - 4618
+   * - net leakage into REF at ff_hot, 0.4 and 0.8 V (pA)
+     - -15.9, with REF near VSS
+     - 0.58, -11.1
+     - 0.93, 0.72
 
-These cases stay on signoff/pending with the figures above.
+Each rival's figures come from python/filter_study.py on its file with the subcommands dc, tau --level 0.6, mismatch, settle and leakage, as for the slicer. The gate areas are sums of W L over the netlists.
 
-- ff_hot. The sink and its replica at 40 pA still pass more than the divided copies at G = 0, so the loop sits at its floor and REF falls to about 0.07 V. The sink needs a lifted source or a smaller W/L than the tiler's 0.3 um fingers allow at a sane length. Attempts, all at ff_hot on an operating point: four 0.15/100 devices in series with the sources on VSS left G at 3 mV and REF - IN between +88 mV and -75 mV from 0.25 V to 0.92 V, ideal rails lifting the sources by 0.1 V held REF - IN within -37 to +5 mV, and the drawable 0.3/400 pair gives -232 to -831 mV.
-- ss_cold from 0.8 V to 0.9 V. The pmos pair loses its tail at the top, and operating points between 0.25 V and 0.92 V often fall back on ngspice's transient operating point.
-- The REF leakage budget at tt from 0.8 V, set by the pair's REF gate.
-- The sizing code's description of the candidates.
+- pmos_pair fails at ff_hot, where its sink at 40 pA passes more than the divided copies with G at 0 V and REF falls to about 0.07 V. It also fails at the top of IN's range at ss_cold, where its pmos pair loses its tail.
+- fixed_replica works at every corner, but its REF - IN moves by 7 mV to 16 mV over IN's range. R sits at a fixed VR while REF follows IN, so the partners' junction and overlap currents differ and leave 11 pA on REF at 0.8 V at ff_hot. Its settling reaches 46.7 ms at ss_cold, close to the limit of 50 ms.
+- tracking_replica holds REF - IN within 1.7 mV at tt, ss_cold and ff_hot at every level and keeps the net leakage within 1.0 pA. It costs the loop's second pair, two mirrors and about 400 um2 of gate area.
+
+Sizing of the candidates
+------------------------
+
+``lassotile size slicer --candidate NAME`` describes each candidate's devices from its netlist, takes its currents from IBF and its leakage from the facts file, and applies the plan's rules. Two readings of the rules were added for this step, each used only where its condition holds.
+
+- A mirror in the signal path may name a twin, a mirror of identical devices in the other branch at the same terminal voltages. A ratio error common to both then moves gm_eff and not REF, so the twin carries no margin rule and simulation must show the ratio at ff_hot. The nmos branch mirrors run 1.47 times their drawn ratio at ff_hot, and the two differ by under 1.0% at 0.4 V and 0.8 V. In tracking_replica the copies into REF and into R are twins as well, because R follows REF.
+- A leak on REF may name an identical partner on R. It is listed and counts zero toward the budget, because the replica takes it from REF again. FS leakage measures what is left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Mirror rules
+     - REF leakage in the sizing code
+     - Pair shares
+     - Verdict
+   * - pmos_pair
+     - kept
+     - 5.92 pA, over 1.0 pA
+     - five pairs over their shares
+     - dropped, REF leakage and its failures at ff_hot and ss_cold
+   * - fixed_replica
+     - nmos tail 2.37x against 5x, copies into REF and R 18.0x against 25x
+     - 14.08 pA, over 1.0 pA
+     - six pairs over their shares
+     - dropped, mirror rules and REF leakage
+   * - tracking_replica
+     - kept, the least margin 8.29x on the nmos tail against 5x
+     - 0.48 pA, of which the pmos pair's gate is the only unpartnered leak
+     - six pairs over their shares
+     - chosen
+
+Every candidate is refused for its pair shares. The sizing code predicts a filter sigma of 2.43 mV for tracking_replica, and 40 mismatch samples give 2.10 mV (FS mismatch). The sink and standing pairs weigh most, because the standing current of 200 pA passes them and multiplies their mismatch at REF about five times. The offset rows and their pair sizes come with the comparator, and the refusal stands on signoff/pending until then.
+
+The sizing code predicts tau of 6.85 ms at tt, where 4.68 ms is measured. At tt and 0.6 V the divided copies carry 1/45.1 of the pmos diodes' current against 1/53.3 from their drawn squares, and the nmos branch mirrors copy 1.13 times their drawn ratio. Both raise gm_eff above the prediction.
+
+Known limits
+------------
+
+- The input pairs are small, 7.2 um2 and 12 um2 a device, and the filter's offset sigma of 2.10 mV is twice the plan's share of 1.0 mV. Larger pairs add gate leakage on REF and IN, and sizes near these ones moved the convergence failures above. The offset rows come with the comparator, and the pairs will be sized for them then.
+- tau at tt is 4.7 ms, 28% under the plan's 6.5 ms. A smaller IBF would lengthen it, but tau at ss_cold and 0.9 V, 10.9 ms, would then pass 14 ms.
+- The gate area is 4618 um2 against the plan's 1700 um2 for devices and rings beside the MIM. Most of it is long devices of 0.3 um fingers and their dummies, and the layout step must find room for it under the capacitors or shrink it.
+- The filter draws 16 nA at tt against the plan's 15 nA for the filter and its bias.
 
 Choice
 ------
 
-We keep the built candidate as the slicer cell for now, because it is the only one that settles within 27 ms at tt and at ss_cold from 0.4 V and that the tiler can draw. It is not the filter to sign off. The next attempt lifts the sink's sources on a rail of about 0.1 V at ff_hot, gives the REF-side pair device a cascode that holds its drain within 0.15 V of REF, and adds an nmos pair for the top of IN's range.
+We choose tracking_replica and keep it as the slicer cell.
+
+- It is the only candidate whose REF - IN stays within 1.7 mV at tt, ss_cold and ff_hot at every level from 0.25 V to 0.92 V.
+- It is the only one whose net leakage on REF stays within 1.0 pA at ff_hot at both levels.
+- It settles within 40.1 ms at every point of the settle row.
+- Its operating points converge on the whole grid above.
+- Its costs are the second loop pair, the area and the small input pairs.

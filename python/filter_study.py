@@ -27,6 +27,8 @@ TERMINALS = {
     "sg13_hv_pmos": ("d", "g", "s", "b"),
     "cap_cmim": ("plus", "minus"),
 }
+SETTLE_BENCH = Path(__file__).resolve().parent.parent / "benches" / "slicer" / "settle.sp"
+SETTLE_MEASURE = SETTLE_BENCH.parent / "settle_measure.inc"
 FIGURE = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
 # ngspice exits 0 after most errors, so its output is searched for them.
 ERROR = re.compile(r"^.*\berror\b.*$|^.*simulation\(s\) aborted.*$", re.IGNORECASE | re.MULTILINE)
@@ -202,17 +204,17 @@ def sample_sigma(values):
 
 
 # NGSPICE OUTPUT
-def check_output(text):
-    """Raise StudyError for an error or for an operating point found by the transient fallback."""
+def check_output(text, fallback=False):
+    """Raise StudyError for an error, or for an operating point found by the transient fallback unless allowed."""
     if match := ERROR.search(text):
         raise StudyError(f"ngspice: {match[0].strip()}")
-    if TRANSIENT_OP.search(text):
+    if TRANSIENT_OP.search(text) and not fallback:
         raise StudyError("ngspice: gmin and source stepping failed, and the operating point came from the transient fallback")
 
 
-def read_values(text, names):
+def read_values(text, names, fallback=False):
     """Return the printed value of each name, or raise StudyError for a missing, repeated or non-finite one."""
-    check_output(text)
+    check_output(text, fallback)
     printed = {}
     for name, value in FIGURE.findall(text):
         printed.setdefault(name.lower(), []).append(value)
@@ -309,7 +311,7 @@ def deck(study, corner, level, control, models=None, tolerance=1e-15, source=Non
     return "\n".join(lines) + "\n"
 
 
-def simulate(text, names=(), sweep_names=(), sweep_rows=None):
+def simulate(text, names=(), sweep_names=(), sweep_rows=None, fallback=False):
     """Run a deck with ngspice in its own folder and return the printed values and the sweep file's columns."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -327,7 +329,7 @@ def simulate(text, names=(), sweep_names=(), sweep_rows=None):
         output = run.stdout + run.stderr
         if run.returncode != 0:
             raise StudyError(f"ngspice exited with {run.returncode}: {output.strip()[-300:]}")
-        values = read_values(output, names)
+        values = read_values(output, names, fallback)
         columns = {}
         if sweep_names:
             sweep = Path(folder) / "sweep.txt"
@@ -388,20 +390,20 @@ class Study:
         _, columns = simulate(deck(self, corner, start, control), sweep_names=["in_level", *names], sweep_rows=rows)
         return {name[4:]: least_magnitude(columns[name], columns["in_level"]) for name in names}
 
-    def sensed_terminals(self):
-        """Every device terminal on REF, as (instance, terminal name, terminal index)."""
+    def sensed_terminals(self, net="ref"):
+        """Every device terminal on a net of the cell, as (instance, terminal name, terminal index)."""
         found = []
         for instance in self.instances:
             for index, node in enumerate(instance.nodes):
-                if node == "ref":
+                if node == net:
                     found.append((instance, terminal_names(instance)[index], index))
         if not found:
-            raise StudyError(f"no terminal of subcircuit {self.cell} is on REF")
+            raise StudyError(f"no terminal of subcircuit {self.cell} is on {net.upper()}")
         return found
 
-    def sensed_subcircuit(self):
-        """The cell under a new name, with a zero-volt source between REF and each terminal on it."""
-        terminals = self.sensed_terminals()
+    def sensed_subcircuit(self, net="ref"):
+        """The cell under a new name, with a zero-volt source between a net and each terminal on it."""
+        terminals = self.sensed_terminals(net)
         renamed = {(instance.name, index) for instance, _, index in terminals}
         lines = [f".subckt {self.cell}_sensed " + " ".join(self.ports)]
         for line in self.body:
@@ -410,22 +412,22 @@ class Study:
             if instance is not None:
                 for index in range(len(instance.nodes)):
                     if (instance.name, index) in renamed:
-                        words[1 + index] = f"ref_{instance.name}_{index}"
+                        words[1 + index] = f"{net}_{instance.name}_{index}"
             lines.append(" ".join(words))
         for instance, _, index in terminals:
-            lines.append(f"vsense_{instance.name}_{index} ref ref_{instance.name}_{index} 0")
+            lines.append(f"vsense_{instance.name}_{index} {net} {net}_{instance.name}_{index} 0")
         lines.append(f".ends {self.cell}_sensed")
         return lines
 
-    def leakage(self, corner, level):
-        """Rows of (instance, terminal, part, area in um2, terminal voltages, current into REF in A)."""
+    def leakage(self, corner, level, net="ref"):
+        """Rows of (instance, terminal, part, area in um2, terminal voltages, current into the net in A)."""
         # The sensing source on a gate carries all of that gate's tunnelling current. The source on a
         # drain or source carries channel, junction and gate overlap current together, so we split it
         # with the kit model's operating-point currents, idb or isb for the junction and gate-induced
         # leakage and igd or igs for the overlap tunnelling. These are signed as for an nmos, so a pmos
         # negates them, and we check that the parts add up to the sensing source's current. The
         # junction's bottom, gate-edge and isolation-edge shares are not split further.
-        terminals = self.sensed_terminals()
+        terminals = self.sensed_terminals(net)
         control, names, probes = ["op"], set(), []
         for instance, terminal, index in terminals:
             sense = f"sense_{instance.name}_{index}"
@@ -447,7 +449,7 @@ class Study:
                 voltages[terminal_names(instance)[node_index]] = vector
             probes.append((instance, terminal, sense, parts, voltages))
         control.append("print " + " ".join(sorted(names)))
-        values, _ = simulate(deck(self, corner, level, control, subcircuit=self.sensed_subcircuit()), sorted(names))
+        values, _ = simulate(deck(self, corner, level, control, subcircuit=self.sensed_subcircuit(net)), sorted(names))
 
         rows = []
         for instance, terminal, sense, parts, voltages in probes:
@@ -499,6 +501,37 @@ class Study:
         return crossing_tau(columns["time"], columns["ref_level"], ONSET, values["final"])
 
 
+    def settle(self, corner, level, step):
+        """t_settle in ms from the project's settle bench, with its control script and measure."""
+        # The bench sets optran so that a transient fallback runs long enough to settle REF, so
+        # the fallback is allowed here, as signoff allows it on the bench.
+        parameters, control = settle_script(SETTLE_BENCH.read_text(encoding="utf-8"), SETTLE_MEASURE.read_text(encoding="utf-8"))
+        source = f"dc {level + step!r} pwl(0 {level!r} {{onset}} {level!r} {{onset+edge}} {level + step!r})"
+        text = deck(self, corner, level, control, source=source, extra=parameters)
+        values, _ = simulate(text, ["t_settle_ms"], fallback=True)
+        return values["t_settle_ms"]
+
+
+def settle_script(bench, measure):
+    """The settle bench's step parameters and its control script with the measure written in."""
+    lines = bench.splitlines()
+    parameters = [line for line in lines if line.startswith((".param onset", ".csparam"))]
+    if len(parameters) != 2 or ".control" not in lines or ".endc" not in lines:
+        raise StudyError("the settle bench has no .param onset, .csparam and control block where this tool expects them")
+    begin, end = lines.index(".control"), lines.index(".endc")
+    control, included = [], False
+    for line in lines[begin + 1 : end]:
+        if line.strip() == "set num_threads=1":
+            continue
+        if line.strip() == ".include settle_measure.inc":
+            control += measure.splitlines()
+            included = True
+            continue
+        control.append(line)
+    if not included:
+        raise StudyError("the settle bench does not include settle_measure.inc")
+    return parameters, control
+
 
 # TABLES
 def table(header, rows):
@@ -544,7 +577,7 @@ def leakage_table(study, arguments):
     rows = []
     for corner in arguments.corners:
         for level in arguments.levels:
-            found = study.attempt(f"leakage at {corner.name}, IN = {level} V", lambda: study.leakage(corner, level))
+            found = study.attempt(f"leakage at {corner.name}, IN = {level} V", lambda: study.leakage(corner, level, arguments.net))
             if found is None:
                 rows.append((corner.name, f"{level:.3f}", "all", "-", "-", "-", "-", "failed"))
                 continue
@@ -555,7 +588,7 @@ def leakage_table(study, arguments):
             leaks = [current for *_, current, counted in found if counted]
             rows.append((corner.name, f"{level:.3f}", "sum", "-", "magnitudes", "-", "-", f"{sum(abs(value) for value in leaks) * 1e12:.4f}"))
             rows.append((corner.name, f"{level:.3f}", "sum", "-", "signed", "-", "-", f"{sum(leaks) * 1e12:.4f}"))
-    return table(("corner", "in_v", "instance", "terminal", "part", "area_um2", "voltages_v", "into_ref_pa"), rows)
+    return table(("corner", "in_v", "instance", "terminal", "part", "area_um2", "voltages_v", f"into_{arguments.net}_pa"), rows)
 
 
 def tau_table(study, arguments):
@@ -564,6 +597,18 @@ def tau_table(study, arguments):
         tau = study.attempt(f"tau at {corner.name}", lambda: study.tau(corner, arguments.level, arguments.step))
         rows.append((corner.name, f"{arguments.level:.3f}", f"{arguments.step:.4f}", number(tau, 3, 1e3)))
     return table(("corner", "in_v", "step_v", "tau_ms"), rows)
+
+
+def settle_table(study, arguments):
+    rows = []
+    for corner in arguments.corners:
+        for level in arguments.levels:
+            for step in arguments.steps:
+                value = study.attempt(
+                    f"settle at {corner.name}, {level} V by {step} V", lambda: study.settle(corner, level, step)
+                )
+                rows.append((corner.name, f"{level:.3f}", f"{step:+.3f}", number(value, 3)))
+    return table(("corner", "level_v", "step_v", "t_settle_ms"), rows)
 
 
 def mismatch_table(study, arguments):
@@ -647,14 +692,20 @@ def parser():
     headroom.add_argument("--devices", type=names, default=None, help="instances, every mos by default")
     headroom.add_argument("--corner", dest="corners", type=corners, default=corners(",".join(HEADROOM_CORNERS)))
 
-    leakage = commands.add_parser("leakage", help="gate, junction and capacitor currents into REF")
+    leakage = commands.add_parser("leakage", help="gate, junction and capacitor currents into REF or another net")
     leakage.add_argument("--levels", type=levels, default=levels("0.4,0.8"))
     leakage.add_argument("--corner", dest="corners", type=corners, default=corners("ff_hot"))
+    leakage.add_argument("--net", type=str.lower, default="ref", help="the net whose terminals are listed, REF by default")
 
     tau = commands.add_parser("tau", help="time constant of REF after a step of IN")
     tau.add_argument("--level", type=float, default=0.6)
     tau.add_argument("--step", type=float, default=0.005)
     tau.add_argument("--corner", dest="corners", type=corners, default=corners(main_corners))
+
+    settle = commands.add_parser("settle", help="settling time of the project's settle bench")
+    settle.add_argument("--levels", type=levels, default=levels("0.4,0.8"))
+    settle.add_argument("--steps", type=levels, default=levels("0.1,-0.1"))
+    settle.add_argument("--corner", dest="corners", type=corners, default=corners(main_corners))
 
     mismatch = commands.add_parser("mismatch", help="spread of REF - IN over mismatch samples at tt")
     mismatch.add_argument("--samples", type=int, default=40)
@@ -672,6 +723,7 @@ TABLES = {
     "headroom": headroom_table,
     "leakage": leakage_table,
     "tau": tau_table,
+    "settle": settle_table,
     "mismatch": mismatch_table,
     "tolerance": tolerance_table,
 }

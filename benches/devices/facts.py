@@ -32,7 +32,7 @@ TYPES = {"nmos": "n", "pmos": "p"}
 
 # DEVICES, W AND L IN UM
 WIDTHS = {"0p15": 0.15, "0p3": 0.3, "1": 1.0, "10": 10.0}
-LENGTHS = {"1": 1.0, "3": 3.0, "10": 10.0, "30": 30.0, "100": 100.0}
+LENGTHS = {"1": 1.0, "3": 3.0, "10": 10.0, "30": 30.0, "100": 100.0, "200": 200.0, "400": 400.0, "800": 800.0}
 DEVICE_SIDE = 10.0
 SLOPE_WINDOWS = {"below": ("m0p2", "m0p1"), "above": ("0p05", "0p15")}
 SLOPE_STEP = 0.1
@@ -517,8 +517,9 @@ def leak_section(note):
         "### Every width and length",
         "",
         "The facts file holds the current per square for every width and length below. The kit's models "
-        "are fitted for W and L up to 10 um, so the columns at L = 30 and 100 um are the model's "
-        "extrapolation.",
+        "are fitted for W and L up to 10 um, so the columns at L = "
+        + ", ".join(name for name, length in LENGTHS.items() if length > 10 and name != list(LENGTHS)[-1])
+        + f" and {list(LENGTHS)[-1]} um are the model's extrapolation.",
         "",
     )
     rising = all(

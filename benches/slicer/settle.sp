@@ -1,5 +1,5 @@
 * slicer reference, settling after a step of the input's DC level
-.param ibf=3.4n level=0.4 step=0.1
+.param ibf=2n level=0.4 step=0.1
 .param onset=1m edge=1u
 .csparam settle_onset = {onset}
 
@@ -10,6 +10,12 @@ XDUT in ref ibf vdd 0 slicer
 
 .control
 set num_threads=1
+
+* OPERATING POINTS
+* Where Newton's method fails, ngspice falls back on a pseudo-transient from the supplies up. Its
+* default of 10 us leaves REF far from its level, so the fallback runs 200 ms, over 20 tau at
+* every corner, in steps of 100 us.
+optran 1 1 1 100u 200m 0
 
 * FINAL VALUE
 * op takes VIN's dc value, the level after the step. The transient starts from the pwl's value at time 0.

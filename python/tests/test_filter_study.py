@@ -178,3 +178,45 @@ def test_leakage_of_a_follower_balances_at_ref(capsys):
     assert parts[("xload", "channel (not summed)")] > 10
     assert abs(parts[("xin", "gate overlap")]) > 0.05
     assert math.fsum(parts.values()) == pytest.approx(0, abs=0.01)
+
+
+# OTHER NETS AND THE SETTLE BENCH
+def test_sensed_subcircuit_on_another_net():
+    study = filter_study.Study(CASES / "two_cells.sp", "slicer", 2e-9, "")
+    lines = study.sensed_subcircuit("tail")
+    assert "xp1 d1 in tail_xp1_2 vdd sg13_lv_pmos w=20u l=2u" in lines
+    assert [line for line in lines if line.startswith("vsense_")] == [
+        "vsense_xp1_2 tail tail_xp1_2 0",
+        "vsense_xp2_2 tail tail_xp2_2 0",
+    ]
+    with pytest.raises(filter_study.StudyError, match="on R"):
+        study.sensed_subcircuit("r")
+
+
+def test_transient_fallback_passes_only_when_allowed():
+    text = case("op_transient_fallback.txt")
+    with pytest.raises(filter_study.StudyError, match="transient fallback"):
+        filter_study.check_output(text)
+    filter_study.check_output(text, fallback=True)
+    with pytest.raises(filter_study.StudyError, match="ngspice"):
+        filter_study.check_output(case("op_error.txt"), fallback=True)
+
+
+def test_settle_script_writes_the_measure_into_the_bench_control():
+    bench = (ROOT / "benches" / "slicer" / "settle.sp").read_text(encoding="utf-8")
+    measure = (ROOT / "benches" / "slicer" / "settle_measure.inc").read_text(encoding="utf-8")
+    parameters, control = filter_study.settle_script(bench, measure)
+    assert parameters[0].startswith(".param onset=")
+    assert parameters[1].startswith(".csparam settle_onset")
+    assert "set num_threads=1" not in control
+    assert ".include settle_measure.inc" not in control
+    assert 'echo "t_settle_ms = $settle_figure"' in control
+    assert control.index("op") < next(index for index, line in enumerate(control) if line.startswith("tran "))
+
+
+def test_settle_script_without_its_measure_or_parameters_fails():
+    bench = (ROOT / "benches" / "slicer" / "settle.sp").read_text(encoding="utf-8")
+    with pytest.raises(filter_study.StudyError, match="settle_measure.inc"):
+        filter_study.settle_script(bench.replace(".include settle_measure.inc", ""), "")
+    with pytest.raises(filter_study.StudyError, match="onset"):
+        filter_study.settle_script(bench.replace(".csparam", "* csparam"), "")

@@ -7,8 +7,11 @@ const USAGE: &str = "usage:
   lassotile build NAME [--kit KIT] [--out FOLDER]   netlist, GDS, LEF and report of a cell,
                                                     or netlist and report of a block
   lassotile list                                    the registered cells, then the blocks
-  lassotile size slicer [--facts FILE] [--capacitance-pf C] [--tau-ms TAU]
-                                                    currents, pair areas, mirror margins and leakage";
+  lassotile size slicer [--candidate NAME] [--facts FILE] [--capacitance-pf C] [--tau-ms TAU]
+                                                    currents, pair areas, mirror margins and leakage of
+                                                    starting_point, pmos_pair, fixed_replica or
+                                                    tracking_replica (the default). --tau-ms sets the
+                                                    starting point's tau, the others follow from devices";
 
 fn run(arguments: &[String]) -> Result<(), String> {
     match arguments.first().map(String::as_str) {
@@ -55,7 +58,8 @@ fn run(arguments: &[String]) -> Result<(), String> {
             }
             let mut facts = sizing::FACTS_FILE.to_string();
             let mut capacitance = sizing::SLICER_CAPACITANCE;
-            let mut tau = sizing::SLICER_TAU;
+            let mut tau = None;
+            let mut candidate = sizing::DEFAULT_CANDIDATE.to_string();
             let mut rest = arguments[2..].iter();
             while let Some(flag) = rest.next() {
                 let value = rest.next().ok_or_else(|| format!("{flag} needs a value"))?;
@@ -65,12 +69,16 @@ fn run(arguments: &[String]) -> Result<(), String> {
                 match flag.as_str() {
                     "--facts" => facts = value.clone(),
                     "--capacitance-pf" => capacitance = number()? * 1e-12,
-                    "--tau-ms" => tau = number()? * 1e-3,
+                    "--tau-ms" => tau = Some(number()? * 1e-3),
+                    "--candidate" => candidate = value.clone(),
                     _ => return Err(format!("unknown option {flag}\n{USAGE}")),
                 }
             }
             let facts = sizing::Facts::read(Path::new(&facts))?;
-            let design = sizing::slicer(&facts, capacitance, tau)?;
+            if tau.is_some() && candidate != "starting_point" {
+                return Err(format!("--tau-ms sets the starting point's tau only; {candidate} takes its gm_eff from its devices"));
+            }
+            let design = sizing::candidate(&candidate, &facts, capacitance, tau.unwrap_or(sizing::SLICER_TAU))?;
             let sizing = sizing::size(&design, &facts)?;
             print!("{}", sizing.report);
             if sizing.broken.is_empty() {

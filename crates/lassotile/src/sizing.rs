@@ -27,7 +27,7 @@ pub const FACTS_FILE: &str = "benches/devices/process_facts.toml";
 
 /// Widths and lengths of the leakage grid of the devices bench, in micrometres.
 pub const GRID_WIDTHS: [f64; 4] = [0.15, 0.3, 1.0, 10.0];
-pub const GRID_LENGTHS: [f64; 5] = [1.0, 3.0, 10.0, 30.0, 100.0];
+pub const GRID_LENGTHS: [f64; 8] = [1.0, 3.0, 10.0, 30.0, 100.0, 200.0, 400.0, 800.0];
 
 // CORNERS
 /// A corner of the specification, with the devices bench's condition and the MIM scale.
@@ -59,6 +59,13 @@ pub fn thermal_voltage(temperature: f64) -> f64 {
 /// The branch current that gives a transconductance gm in weak inversion.
 pub fn branch_current(gm: f64, n: f64, temperature: f64) -> f64 {
     gm * n * thermal_voltage(temperature)
+}
+
+fn other_type(kind: MosType) -> MosType {
+    match kind {
+        MosType::Nmos => MosType::Pmos,
+        MosType::Pmos => MosType::Nmos,
+    }
 }
 
 fn type_name(kind: MosType) -> &'static str {
@@ -193,13 +200,18 @@ impl Device {
         self.width * self.fingers as f64 / self.length
     }
 
+    /// Same type, W, L and fingers, whatever the names.
+    pub fn same_shape(&self, other: &Device) -> bool {
+        self.kind == other.kind && self.width == other.width && self.length == other.length && self.fingers == other.fingers
+    }
+
     /// Channel current at Vgs = 0 and |Vds| = 0.6 V.
     pub fn leakage(&self, facts: &Facts, corner: &Corner) -> Result<f64, String> {
         Ok(facts.leak_per_square(self.kind, corner, self.width, self.length)? * self.squares())
     }
 }
 
-#[derive(Clone, Copy, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq)]
 pub enum MirrorRole {
     /// Its ratio sets only tau or a bias current.
     Bias,
@@ -207,6 +219,10 @@ pub enum MirrorRole {
     Signal,
     /// In the signal path with diode and copy at equal Vds; a simulation at ff_hot must show its ratio.
     SignalVdsMatched,
+    /// In the signal path, with a twin mirror in the other branch of identical devices at the same
+    /// terminal voltages. A ratio error common to both moves gm_eff and not REF, so the twin must
+    /// exist and match, and a simulation at ff_hot must show the ratio.
+    SignalTwin { twin: String },
 }
 
 /// A current mirror. The copy's current follows from the two devices' squares.
@@ -247,6 +263,10 @@ pub struct Pair {
     pub first: Device,
     pub second: Device,
     pub share: f64,
+    /// None when the pair carries the stage's signal current in proportion. For a filter pair
+    /// with a standing current, or one of two input pairs, the current it carries referred to
+    /// REF, in amperes.
+    pub current: Option<f64>,
 }
 
 /// One gate or diffusion on a high-impedance node.
@@ -256,18 +276,37 @@ pub enum Leak {
     Gate { name: String, kind: MosType, area: f64, bias: String },
     /// A p+ diffusion in a well at VDD, or an n+ diffusion in the substrate, of the given area.
     Junction { name: String, kind: MosType, area: f64 },
+    /// A leak on REF with an identical gate or diffusion on the replica node R, named by
+    /// `partner`. The loop copies R's current into the sink, so only their difference reaches
+    /// REF. The devices bench cannot give that difference, so the sum takes it as zero.
+    Partnered { leak: Box<Leak>, partner: String },
 }
 
 impl Leak {
     pub fn name(&self) -> &str {
         match self {
             Leak::Gate { name, .. } | Leak::Junction { name, .. } => name,
+            Leak::Partnered { leak, .. } => leak.name(),
+        }
+    }
+
+    /// Same kind, area and bias key, whatever the names.
+    pub fn identical(&self, other: &Leak) -> bool {
+        match (self, other) {
+            (Leak::Gate { kind, area, bias, .. }, Leak::Gate { kind: other_kind, area: other_area, bias: other_bias, .. }) => {
+                kind == other_kind && area == other_area && bias == other_bias
+            }
+            (Leak::Junction { kind, area, .. }, Leak::Junction { kind: other_kind, area: other_area, .. }) => {
+                kind == other_kind && area == other_area
+            }
+            _ => false,
         }
     }
 
     /// Magnitude of the current at a corner.
     pub fn current(&self, facts: &Facts, corner: &Corner) -> Result<f64, String> {
         let (key, area) = match self {
+            Leak::Partnered { leak, .. } => return leak.current(facts, corner),
             Leak::Gate { kind, area, bias, .. } => {
                 (format!("gate_a_per_um2.{}.{}.{bias}", type_name(*kind), corner.condition), area)
             }
@@ -304,12 +343,16 @@ pub struct Design {
     pub name: String,
     pub capacitance: f64,
     pub gm: f64,
+    /// The part of gm from an input pair of the other type than `input`, which follows that type's n.
+    pub complementary_gm: f64,
     pub input: MosType,
     pub comparator_input: MosType,
     pub branches: Vec<Branch>,
     pub mirrors: Vec<(String, Mirror)>,
     pub pairs: Vec<(String, Pair)>,
     pub nodes: Vec<Node>,
+    /// Gates and diffusions on the replica node R that REF's leaks may name as partners.
+    pub replica: Vec<Leak>,
 }
 
 // CHECKS
@@ -320,11 +363,11 @@ pub fn mirror_margin(mirror: &Mirror, facts: &Facts) -> Result<f64, String> {
     Ok(diode.min(copy))
 }
 
-pub fn required_margin(role: MirrorRole) -> Option<f64> {
+pub fn required_margin(role: &MirrorRole) -> Option<f64> {
     match role {
         MirrorRole::Bias => Some(BIAS_MIRROR_MARGIN),
         MirrorRole::Signal => Some(SIGNAL_MIRROR_MARGIN),
-        MirrorRole::SignalVdsMatched => None,
+        MirrorRole::SignalVdsMatched | MirrorRole::SignalTwin { .. } => None,
     }
 }
 
@@ -339,16 +382,29 @@ pub fn pair_area(facts: &Facts, kind: MosType, share: f64) -> Result<f64, String
 }
 
 /// Offset sigma of a pair as drawn, referred to the filter's or comparator's input, in volts.
-/// In weak inversion a threshold difference moves a current by dVt / (n UT), and the input
-/// device turns it back into a voltage with its own n, so the weight is n_input / n_device.
-pub fn pair_sigma(facts: &Facts, pair: &Pair, input: MosType) -> Result<f64, String> {
+pub fn pair_sigma(design: &Design, facts: &Facts, pair: &Pair) -> Result<f64, String> {
     let kind = pair.first.kind;
     if pair.second.kind != kind {
         return Err(format!("pair of {} and {} mixes device types", pair.first.name, pair.second.name));
     }
     let device = facts.mismatch(kind)? * 1e-3;
     let spread = device * (1.0 / pair.first.gate_area() + 1.0 / pair.second.gate_area()).sqrt();
-    Ok(spread * input_weight(facts, kind, input)?)
+    Ok(spread * pair_weight(design, facts, pair)?)
+}
+
+/// Input-referred volts per volt of threshold difference in a pair.
+/// In weak inversion a threshold difference moves a current I by I dVt / (n UT), and gm_eff
+/// turns it back into a voltage. For a pair in proportion to the signal current this is
+/// n_input / n_device. A standing current through the pair makes it larger.
+pub fn pair_weight(design: &Design, facts: &Facts, pair: &Pair) -> Result<f64, String> {
+    let kind = pair.first.kind;
+    match pair.current {
+        None => input_weight(facts, kind, pair_input(design, pair)),
+        Some(_) if pair.stage != Stage::Filter => {
+            Err(format!("pair of {} and {} gives a current, which only a filter pair may", pair.first.name, pair.second.name))
+        }
+        Some(current) => Ok(current / (facts.slope(kind, &TT)? * thermal_voltage(TT.temperature) * design.gm)),
+    }
 }
 
 /// n of the stage's input device over n of a pair's device, at tt.
@@ -370,9 +426,13 @@ pub fn least<T>(entries: &[(String, T)], figure: impl Fn(&T) -> Result<f64, Stri
 
 /// gm_eff at a corner with the bias currents fixed, so that gm follows 1 / (n UT).
 pub fn transconductance_at(design: &Design, facts: &Facts, corner: &Corner) -> Result<f64, String> {
-    let nominal = facts.slope(design.input, &TT)? * thermal_voltage(TT.temperature);
-    let here = facts.slope(design.input, corner)? * thermal_voltage(corner.temperature);
-    Ok(design.gm * nominal / here)
+    let scale = |kind| -> Result<f64, String> {
+        let nominal = facts.slope(kind, &TT)? * thermal_voltage(TT.temperature);
+        let here = facts.slope(kind, corner)? * thermal_voltage(corner.temperature);
+        Ok(nominal / here)
+    };
+    let other = design.complementary_gm;
+    Ok((design.gm - other) * scale(design.input)? + other * scale(other_type(design.input))?)
 }
 
 pub fn tau_at(design: &Design, facts: &Facts, corner: &Corner) -> Result<f64, String> {
@@ -432,8 +492,8 @@ pub fn size(design: &Design, facts: &Facts) -> Result<Sizing, String> {
     writeln!(out, "\n# mirrors: current over Vgs = 0 current at ff 85 C").unwrap();
     for (name, mirror) in &design.mirrors {
         let margin = mirror_margin(mirror, facts)?;
-        let rule = match required_margin(mirror.role) {
-            Some(rule) => {
+        let rule = match (&mirror.role, required_margin(&mirror.role)) {
+            (_, Some(rule)) => {
                 if margin < rule {
                     broken.push(format!(
                         "mirror {name} ({}, {}) carries {margin:.2}x its Vgs = 0 current at ff 85 C, under {rule}x",
@@ -442,7 +502,15 @@ pub fn size(design: &Design, facts: &Facts) -> Result<Sizing, String> {
                 }
                 format!("needs {rule}x")
             }
-            None => "Vds-matched, ratio to be shown at ff_hot".to_string(),
+            (MirrorRole::SignalTwin { twin }, None) => {
+                match design.mirrors.iter().find(|(other, _)| other == twin && other != name) {
+                    Some((_, other)) if other.diode.same_shape(&mirror.diode) && other.copy.same_shape(&mirror.copy) => {}
+                    Some(_) => broken.push(format!("mirror {name} names {twin} as its twin, whose diode or copy differs")),
+                    None => broken.push(format!("mirror {name} names {twin} as its twin, which is not another mirror of the design")),
+                }
+                format!("twin of {twin}, ratio to be shown at ff_hot")
+            }
+            (_, None) => "Vds-matched, ratio to be shown at ff_hot".to_string(),
         };
         writeln!(
             out,
@@ -452,8 +520,8 @@ pub fn size(design: &Design, facts: &Facts) -> Result<Sizing, String> {
         )
         .unwrap();
     }
-    let ruled: Vec<(String, Mirror)> = design.mirrors.iter().filter(|(_, m)| required_margin(m.role).is_some()).cloned().collect();
-    if let Some((name, margin)) = least(&ruled, |mirror| Ok(mirror_margin(mirror, facts)? / required_margin(mirror.role).unwrap()))? {
+    let ruled: Vec<(String, Mirror)> = design.mirrors.iter().filter(|(_, m)| required_margin(&m.role).is_some()).cloned().collect();
+    if let Some((name, margin)) = least(&ruled, |mirror| Ok(mirror_margin(mirror, facts)? / required_margin(&mirror.role).unwrap()))? {
         writeln!(out, "tightest mirror: {name}, {margin:.2} times its rule").unwrap();
     }
 
@@ -461,9 +529,8 @@ pub fn size(design: &Design, facts: &Facts) -> Result<Sizing, String> {
     writeln!(out, "\n# matched pairs: area a device for the share, and as drawn").unwrap();
     let mut stage_variance = BTreeMap::new();
     for (name, pair) in &design.pairs {
-        let input = pair_input(design, pair);
-        let needed = pair_area(facts, pair.first.kind, pair.share)? * input_weight(facts, pair.first.kind, input)?.powi(2);
-        let sigma = pair_sigma(facts, pair, input)?;
+        let needed = pair_area(facts, pair.first.kind, pair.share)? * pair_weight(design, facts, pair)?.powi(2);
+        let sigma = pair_sigma(design, facts, pair)?;
         *stage_variance.entry(pair.stage.name()).or_insert(0.0) += sigma * sigma;
         writeln!(
             out,
@@ -485,7 +552,7 @@ pub fn size(design: &Design, facts: &Facts) -> Result<Sizing, String> {
             ));
         }
     }
-    if let Some((name, headroom)) = least(&design.pairs, |pair| Ok(pair.share / pair_sigma(facts, pair, pair_input(design, pair))?))? {
+    if let Some((name, headroom)) = least(&design.pairs, |pair| Ok(pair.share / pair_sigma(design, facts, pair)?))? {
         writeln!(out, "tightest pair: {name}, sigma at {:.2} of its share", 1.0 / headroom).unwrap();
     }
     let mut total = 0.0;
@@ -514,7 +581,19 @@ pub fn size(design: &Design, facts: &Facts) -> Result<Sizing, String> {
         let mut largest: Option<(&str, f64)> = None;
         for leak in &node.leaks {
             let current = leak.current(facts, &FF_HOT)?;
-            writeln!(out, "{:<8} {:<32} {:>8.3} pA", node.name, leak.name(), current * pico).unwrap();
+            let mut line = format!("{:<8} {:<32} {:>8.3} pA", node.name, leak.name(), current * pico);
+            if let Leak::Partnered { leak: own, partner } = leak {
+                match design.replica.iter().find(|other| other.name() == partner) {
+                    Some(other) if own.identical(other) => {
+                        writeln!(out, "{line}  cancelled by {partner} on R").unwrap();
+                        continue;
+                    }
+                    Some(_) => broken.push(format!("leak {} on {} names {partner} on R, which differs", leak.name(), node.name)),
+                    None => broken.push(format!("leak {} on {} names {partner}, which is not on R", leak.name(), node.name)),
+                }
+                line.push_str("  partner refused, counted in full");
+            }
+            writeln!(out, "{line}").unwrap();
             sum += current;
             if largest.is_none_or(|(_, most)| current > most) {
                 largest = Some((leak.name(), current));
@@ -620,7 +699,7 @@ pub fn slicer(facts: &Facts, capacitance: f64, tau: f64) -> Result<Design, Strin
     ];
 
     // PAIRS AND THEIR SHARES OF THE PLAN'S SIGMA BUDGET
-    let pair = |stage, first: &Device, second: &Device, share| Pair { stage, first: first.clone(), second: second.clone(), share };
+    let pair = |stage, first: &Device, second: &Device, share| Pair { stage, first: first.clone(), second: second.clone(), share, current: None };
     let path = 0.85e-3 / 5f64.sqrt();
     let pairs = vec![
         ("filter_input".to_string(), pair(Stage::Filter, &input_in, &input_ref, 0.5e-3)),
@@ -651,12 +730,341 @@ pub fn slicer(facts: &Facts, capacitance: f64, tau: f64) -> Result<Design, Strin
         name: "slicer".into(),
         capacitance,
         gm,
+        complementary_gm: 0.0,
         input: Pmos,
         comparator_input: Pmos,
         branches,
         mirrors,
         pairs,
         nodes: vec![reference],
+        replica: vec![],
+    })
+}
+
+// FILTER CANDIDATES
+/// The names that `lassotile size slicer --candidate` takes, the default last.
+pub const CANDIDATES: [&str; 4] = ["starting_point", "pmos_pair", "fixed_replica", "tracking_replica"];
+pub const DEFAULT_CANDIDATE: &str = "tracking_replica";
+
+/// IBF of each candidate's bench.
+pub const PMOS_PAIR_BIAS: f64 = 3.4e-9;
+pub const REPLICA_BIAS: f64 = 2.0e-9;
+
+/// The filter's offset budget from the plan, in volts, and the input pair's share of it.
+/// The current path takes 0.85 mV, split in quadrature over its pairs.
+pub const INPUT_SHARE: f64 = 0.5e-3;
+pub const PATH_SHARE: f64 = 0.85e-3;
+
+/// Bench bias keys of the pair gates on REF. The pmos pair's drain sits on an nmos diode, far
+/// below REF. At ff 85 C the nmos pair's Vgs = 0 current is above its branch current, so its
+/// gate sits at its source.
+const PMOS_PAIR_GATE: &str = "g0p6_s0p65_d0p2_well_vdd";
+const NMOS_PAIR_GATE: &str = "vgs0_vds0p5";
+
+/// A device as a netlist line gives it, W the total over its fingers.
+fn drawn(name: &str, kind: MosType, total_width: f64, length: f64, fingers: u32) -> Device {
+    Device::new(name, kind, total_width / fingers as f64, length, fingers)
+}
+
+/// A series stack of equal devices under one gate, taken as one device of their summed length.
+fn stack(names: &[&str], kind: MosType, total_width: f64, length: f64, fingers: u32) -> Device {
+    drawn(&names.join(", "), kind, total_width, length * names.len() as f64, fingers)
+}
+
+/// gm of one side of an input pair, divided into REF.
+fn divided_gm(facts: &Facts, kind: MosType, side: f64, division: f64) -> Result<f64, String> {
+    Ok(side / (facts.slope(kind, &TT)? * thermal_voltage(TT.temperature)) / division)
+}
+
+fn junction(name: &str, device: &Device) -> Leak {
+    Leak::Junction { name: name.into(), kind: device.kind, area: device.width * device.fingers as f64 * DRAIN_EXTENSION }
+}
+
+fn gate(name: &str, device: &Device, bias: &str) -> Leak {
+    Leak::Gate { name: name.into(), kind: device.kind, area: device.gate_area(), bias: bias.into() }
+}
+
+fn partnered(leak: Leak, partner: &Leak) -> Leak {
+    Leak::Partnered { leak: Box::new(leak), partner: partner.name().into() }
+}
+
+fn named<T>(entries: Vec<(&str, T)>) -> Vec<(String, T)> {
+    entries.into_iter().map(|(name, entry)| (name.to_string(), entry)).collect()
+}
+
+/// The design of a candidate by name. The starting point takes the plan's tau at tt.
+pub fn candidate(name: &str, facts: &Facts, capacitance: f64, tau: f64) -> Result<Design, String> {
+    match name {
+        "starting_point" => slicer(facts, capacitance, tau),
+        "pmos_pair" => pmos_pair(facts, capacitance),
+        "fixed_replica" => complementary(facts, capacitance, false),
+        "tracking_replica" => complementary(facts, capacitance, true),
+        _ => Err(format!("unknown candidate '{name}'; the candidates are {}", CANDIDATES.join(", "))),
+    }
+}
+
+/// The pmos pair of benches/slicer/study/pmos_pair.spice, with the replica held at a fixed VR.
+pub fn pmos_pair(facts: &Facts, capacitance: f64) -> Result<Design, String> {
+    use MosType::{Nmos, Pmos};
+
+    // DEVICES
+    let bias = drawn("bias_A", Pmos, 4.0, 10.0, 4);
+    let tail = drawn("bias_B", Pmos, 4.0, 10.0, 4);
+    let loop_tail = drawn("bias_C", Pmos, 4.0, 10.0, 4);
+    let cascode_bias = drawn("references_A", Pmos, 1.0, 20.0, 2);
+    let replica_reference = drawn("references_B", Pmos, 2.0, 20.0, 4);
+    let input_in = drawn("pair_A", Pmos, 20.0, 2.0, 2);
+    let input_ref = drawn("pair_B", Pmos, 20.0, 2.0, 2);
+    let diode_in = drawn("lower_in_A", Nmos, 0.6, 100.0, 2);
+    let copy_in = drawn("lower_in_B", Nmos, 0.6, 100.0, 2);
+    let diode_ref = drawn("lower_ref_A", Nmos, 0.6, 100.0, 2);
+    let copy_ref = drawn("lower_ref_B", Nmos, 0.6, 100.0, 2);
+    let upper_in = drawn("upper_A", Pmos, 2.0, 10.0, 2);
+    let upper_ref = drawn("upper_B", Pmos, 2.0, 10.0, 2);
+    let divided_ref = drawn("divided_A", Pmos, 0.6, 160.0, 2);
+    let divided_replica = drawn("divided_B", Pmos, 0.6, 160.0, 2);
+    let sink = drawn("sink_A", Nmos, 0.6, 400.0, 2);
+    let replica = drawn("sink_B", Nmos, 0.6, 400.0, 2);
+    let cascode_ref = drawn("cascode_ref_A", Nmos, 0.6, 200.0, 2);
+
+    // CURRENTS AND GM_EFF
+    let ratio = |copy: &Device| copy.squares() / bias.squares();
+    let side = PMOS_PAIR_BIAS * ratio(&tail) / 2.0;
+    let division = upper_ref.squares() / divided_ref.squares();
+    let output = side / division;
+    let gm = divided_gm(facts, Pmos, side, division)?;
+    let branches = vec![
+        Branch { name: "IBF, filter bias".into(), current: PMOS_PAIR_BIAS },
+        Branch { name: "pmos tail".into(), current: 2.0 * side },
+        Branch { name: "pair branch, nmos and pmos diodes".into(), current: side },
+        Branch { name: format!("divided copies into REF and R, 1/{division:.2}"), current: output },
+        Branch { name: "replica loop tail".into(), current: PMOS_PAIR_BIAS * ratio(&loop_tail) },
+        Branch { name: "cascode gate diode".into(), current: PMOS_PAIR_BIAS * ratio(&cascode_bias) },
+        Branch { name: "replica reference VR".into(), current: PMOS_PAIR_BIAS * ratio(&replica_reference) },
+    ];
+
+    // MIRRORS BY ROLE
+    let twin = |name: &str| MirrorRole::SignalTwin { twin: name.into() };
+    let mirror = |role, diode: &Device, copy: &Device, current| Mirror { role, diode: diode.clone(), copy: copy.clone(), current };
+    let mirrors = named(vec![
+        ("filter_tail", mirror(MirrorRole::Bias, &bias, &tail, PMOS_PAIR_BIAS)),
+        ("loop_tail", mirror(MirrorRole::Bias, &bias, &loop_tail, PMOS_PAIR_BIAS)),
+        ("cascode_bias", mirror(MirrorRole::Bias, &bias, &cascode_bias, PMOS_PAIR_BIAS)),
+        ("replica_reference", mirror(MirrorRole::Bias, &bias, &replica_reference, PMOS_PAIR_BIAS)),
+        ("lower_in", mirror(twin("lower_ref"), &diode_in, &copy_in, side)),
+        ("lower_ref", mirror(twin("lower_in"), &diode_ref, &copy_ref, side)),
+        ("upper_in", mirror(MirrorRole::Signal, &upper_in, &divided_replica, side)),
+        ("upper_ref", mirror(MirrorRole::Signal, &upper_ref, &divided_ref, side)),
+        ("sink", mirror(MirrorRole::SignalVdsMatched, &replica, &sink, output)),
+    ]);
+
+    // PAIRS AND THEIR SHARES OF THE PLAN'S SIGMA BUDGET
+    let path = PATH_SHARE / 5f64.sqrt();
+    let pair = |first: &Device, second: &Device, share| Pair {
+        stage: Stage::Filter,
+        first: first.clone(),
+        second: second.clone(),
+        share,
+        current: Some(output),
+    };
+    let pairs = named(vec![
+        ("input", pair(&input_in, &input_ref, INPUT_SHARE)),
+        ("lower_in", pair(&diode_in, &copy_in, path)),
+        ("lower_ref", pair(&diode_ref, &copy_ref, path)),
+        ("upper_in", pair(&upper_in, &divided_replica, path)),
+        ("upper_ref", pair(&upper_ref, &divided_ref, path)),
+        ("sink", pair(&sink, &replica, path)),
+    ]);
+
+    // REF
+    let reference = Node {
+        name: "REF".into(),
+        current: None,
+        leaks: vec![
+            gate("pair_B gate", &input_ref, PMOS_PAIR_GATE),
+            junction("divided_A drain", &divided_ref),
+            junction("cascode_ref_A drain", &cascode_ref),
+        ],
+    };
+
+    Ok(Design {
+        name: "slicer, candidate pmos_pair".into(),
+        capacitance,
+        gm,
+        complementary_gm: 0.0,
+        input: Pmos,
+        comparator_input: Pmos,
+        branches,
+        mirrors,
+        pairs,
+        nodes: vec![reference],
+        replica: vec![],
+    })
+}
+
+/// The complementary candidates, fixed_replica_filter of benches/slicer/study/fixed_replica.spice
+/// and the slicer of cells/slicer.rs, whose loop makes R follow IN.
+///
+/// Both pairs count at mid-range. At ss_cold the pmos tail runs out of headroom at the top of
+/// IN's range, so there the nmos pair alone carries the filter and gm_eff is about half.
+pub fn complementary(facts: &Facts, capacitance: f64, tracking: bool) -> Result<Design, String> {
+    use MosType::{Nmos, Pmos};
+
+    // DEVICES
+    let bias = drawn("bias_A", Pmos, 2.0, 20.0, 4);
+    let tail = drawn("bias_B", Pmos, 2.0, 20.0, 4);
+    let nmos_bias = drawn("bias_C", Pmos, 2.0, 20.0, 4);
+    let loop_tail = drawn("bias_E", Pmos, if tracking { 2.0 } else { 4.0 }, 20.0, if tracking { 4 } else { 8 });
+    let cascode_bias = drawn("cascode_bias_A", Pmos, 1.0, 100.0, 2);
+    let standing_ref = drawn("standing_A", Pmos, 1.2, 120.0, 4);
+    let standing_replica = drawn("standing_B", Pmos, 1.2, 120.0, 4);
+    let pmos_in = drawn("pmos_pair_A", Pmos, 0.6, 12.0, 2);
+    let pmos_ref = drawn("pmos_pair_B", Pmos, 0.6, 12.0, 2);
+    let nmos_in = drawn("nmos_pair_A", Nmos, 0.6, 20.0, 2);
+    let nmos_ref = drawn("nmos_pair_B", Nmos, 0.6, 20.0, 2);
+    let (tail_width, tail_length, tail_fingers) = if tracking { (0.6, 200.0, 2) } else { (1.2, 100.0, 4) };
+    let nmos_diode = drawn("nmos_tail_A", Nmos, tail_width, tail_length, tail_fingers);
+    let nmos_tail = drawn("nmos_tail_B", Nmos, tail_width, tail_length, tail_fingers);
+    let diode_in = drawn("lower_in_A", Nmos, 0.6, 100.0, 2);
+    let copy_in = drawn("lower_in_B", Nmos, 0.6, 100.0, 2);
+    let diode_ref = drawn("lower_ref_A", Nmos, 0.6, 100.0, 2);
+    let copy_ref = drawn("lower_ref_B", Nmos, 0.6, 100.0, 2);
+    let upper_in = drawn("upper_A", Pmos, 4.0, 10.0, 2);
+    let upper_ref = drawn("upper_B", Pmos, 4.0, 10.0, 2);
+    let divided_ref = drawn("divided_A", Pmos, 1.2, 160.0, 4);
+    let divided_replica = drawn("divided_B", Pmos, 1.2, 160.0, 4);
+    let sink = stack(&["sink_top_A", "sink_top_B", "sink_bottom_A", "sink_bottom_B"], Nmos, 0.6, 200.0, 2);
+    let replica = stack(&["replica_top_A", "replica_top_B", "replica_bottom_A", "replica_bottom_B"], Nmos, 0.6, 200.0, 2);
+    let cascode_ref = drawn("cascode_ref_A", Nmos, 1.5, 2.5, 2);
+    let cascode_replica = drawn("cascode_replica_A", Nmos, 1.5, 2.5, 2);
+
+    // CURRENTS AND GM_EFF
+    let ratio = |copy: &Device| copy.squares() / bias.squares();
+    let pmos_side = REPLICA_BIAS * ratio(&tail) / 2.0;
+    let nmos_diode_current = REPLICA_BIAS * ratio(&nmos_bias);
+    let nmos_side = nmos_diode_current * nmos_tail.squares() / nmos_diode.squares() / 2.0;
+    let division = upper_ref.squares() / divided_ref.squares();
+    let output = (pmos_side + nmos_side) / division;
+    let standing = REPLICA_BIAS * ratio(&standing_ref);
+    let pmos_gm = divided_gm(facts, Pmos, pmos_side, division)?;
+    let nmos_gm = divided_gm(facts, Nmos, nmos_side, division)?;
+    let mut branches = vec![
+        Branch { name: "IBF, filter bias".into(), current: REPLICA_BIAS },
+        Branch { name: "pmos tail".into(), current: 2.0 * pmos_side },
+        Branch { name: "nmos tail".into(), current: 2.0 * nmos_side },
+        Branch { name: "pmos pair branch, nmos diodes".into(), current: pmos_side },
+        Branch { name: "pmos diodes U1 and U2".into(), current: pmos_side + nmos_side },
+        Branch { name: format!("divided copies into REF and R, 1/{division:.2}"), current: output },
+        Branch { name: "standing copies into REF and R".into(), current: standing },
+        Branch { name: "sink and replica".into(), current: output + standing },
+        Branch { name: "replica loop tail".into(), current: REPLICA_BIAS * ratio(&loop_tail) },
+        Branch { name: "cascode gate diode".into(), current: REPLICA_BIAS * ratio(&cascode_bias) },
+    ];
+
+    // MIRRORS BY ROLE
+    let twin = |name: &str| MirrorRole::SignalTwin { twin: name.into() };
+    // The copies into REF and R are twins only where R follows REF. With R at a fixed VR their
+    // drains sit at different voltages, so each copy must carry 25 times its own Vgs = 0 current.
+    let output_role = |name: &str| if tracking { twin(name) } else { MirrorRole::Signal };
+    let mirror = |role, diode: &Device, copy: &Device, current| Mirror { role, diode: diode.clone(), copy: copy.clone(), current };
+    let mut mirrors = named(vec![
+        ("filter_tail", mirror(MirrorRole::Bias, &bias, &tail, REPLICA_BIAS)),
+        ("nmos_bias", mirror(MirrorRole::Bias, &bias, &nmos_bias, REPLICA_BIAS)),
+        ("nmos_tail", mirror(MirrorRole::Bias, &nmos_diode, &nmos_tail, nmos_diode_current)),
+        ("loop_tail", mirror(MirrorRole::Bias, &bias, &loop_tail, REPLICA_BIAS)),
+        ("cascode_bias", mirror(MirrorRole::Bias, &bias, &cascode_bias, REPLICA_BIAS)),
+        ("standing_ref", mirror(output_role("standing_replica"), &bias, &standing_ref, REPLICA_BIAS)),
+        ("standing_replica", mirror(output_role("standing_ref"), &bias, &standing_replica, REPLICA_BIAS)),
+        ("lower_in", mirror(twin("lower_ref"), &diode_in, &copy_in, pmos_side)),
+        ("lower_ref", mirror(twin("lower_in"), &diode_ref, &copy_ref, pmos_side)),
+        ("upper_in", mirror(output_role("upper_ref"), &upper_in, &divided_replica, pmos_side + nmos_side)),
+        ("upper_ref", mirror(output_role("upper_in"), &upper_ref, &divided_ref, pmos_side + nmos_side)),
+        ("sink", mirror(MirrorRole::SignalVdsMatched, &replica, &sink, output + standing)),
+    ]);
+
+    // PAIRS AND THEIR SHARES OF THE PLAN'S SIGMA BUDGET
+    // The standing current passes the sink and the standing copies, so their pairs weigh more than n_input / n_device.
+    let path = PATH_SHARE / 6f64.sqrt();
+    let input = INPUT_SHARE / 2f64.sqrt();
+    let pair = |first: &Device, second: &Device, share, current| Pair {
+        stage: Stage::Filter,
+        first: first.clone(),
+        second: second.clone(),
+        share,
+        current: Some(current),
+    };
+    let pairs = named(vec![
+        ("pmos_input", pair(&pmos_in, &pmos_ref, input, pmos_side / division)),
+        ("nmos_input", pair(&nmos_in, &nmos_ref, input, nmos_side / division)),
+        ("lower_in", pair(&diode_in, &copy_in, path, pmos_side / division)),
+        ("lower_ref", pair(&diode_ref, &copy_ref, path, pmos_side / division)),
+        ("upper_in", pair(&upper_in, &divided_replica, path, output)),
+        ("upper_ref", pair(&upper_ref, &divided_ref, path, output)),
+        ("sink", pair(&sink, &replica, path, output + standing)),
+        ("standing", pair(&standing_ref, &standing_replica, path, standing)),
+    ]);
+
+    // REF
+    let pmos_gate = gate("pmos_pair_B gate", &pmos_ref, PMOS_PAIR_GATE);
+    let nmos_gate = gate("nmos_pair_B gate", &nmos_ref, NMOS_PAIR_GATE);
+    let divided_drain = junction("divided_A drain", &divided_ref);
+    let standing_drain = junction("standing_A drain", &standing_ref);
+    let cascode_drain = junction("cascode_ref_A drain", &cascode_ref);
+    if !tracking {
+        let reference = Node { name: "REF".into(), current: None, leaks: vec![pmos_gate, nmos_gate, divided_drain, standing_drain, cascode_drain] };
+        return Ok(Design {
+            name: "slicer, candidate fixed_replica".into(),
+            capacitance,
+            gm: pmos_gm + nmos_gm,
+            complementary_gm: nmos_gm,
+            input: Pmos,
+            comparator_input: Pmos,
+            branches,
+            mirrors,
+            pairs,
+            nodes: vec![reference],
+            replica: vec![],
+        });
+    }
+
+    // REPLICA LOOP THAT TRACKS IN
+    let loop_tail_nmos = drawn("loop_nmos_tail_A", Nmos, tail_width, tail_length, tail_fingers);
+    let loop_mirror_diode = drawn("loop_mirror_A", Pmos, 2.0, 10.0, 2);
+    let loop_mirror_copy = drawn("loop_mirror_B", Pmos, 2.0, 10.0, 2);
+    let loop_nmos_replica = drawn("loop_nmos_A", Nmos, 0.6, 20.0, 2);
+    let loop_side = nmos_diode_current * loop_tail_nmos.squares() / nmos_diode.squares() / 2.0;
+    branches.push(Branch { name: "replica loop nmos tail".into(), current: 2.0 * loop_side });
+    mirrors.push(("loop_nmos_tail".into(), mirror(MirrorRole::Bias, &nmos_diode, &loop_tail_nmos, nmos_diode_current)));
+    mirrors.push(("loop_mirror".into(), mirror(MirrorRole::Bias, &loop_mirror_diode, &loop_mirror_copy, loop_side)));
+
+    // PARTNERS ON R
+    // The pmos pair's REF gate stays unpartnered, because its loop twin drains to VSS and not to a diode.
+    // The nmos gates match, since U1 and LOOPMIRROR are pmos diodes at equal current per square.
+    let loop_gate = gate("loop_nmos_A gate", &loop_nmos_replica, NMOS_PAIR_GATE);
+    let divided_partner = junction("divided_B drain", &divided_replica);
+    let standing_partner = junction("standing_B drain", &standing_replica);
+    let cascode_partner = junction("cascode_replica_A drain", &cascode_replica);
+    let leaks = vec![
+        pmos_gate,
+        partnered(nmos_gate, &loop_gate),
+        partnered(divided_drain, &divided_partner),
+        partnered(standing_drain, &standing_partner),
+        partnered(cascode_drain, &cascode_partner),
+    ];
+    let reference = Node { name: "REF".into(), current: None, leaks };
+
+    Ok(Design {
+        name: "slicer, candidate tracking_replica".into(),
+        capacitance,
+        gm: pmos_gm + nmos_gm,
+        complementary_gm: nmos_gm,
+        input: Pmos,
+        comparator_input: Pmos,
+        branches,
+        mirrors,
+        pairs,
+        nodes: vec![reference],
+        replica: vec![loop_gate, divided_partner, standing_partner, cascode_partner],
     })
 }
 
@@ -694,10 +1102,12 @@ mod tests {
             gm: 8e-12 / 6.5e-3,
             input: Pmos,
             comparator_input: Pmos,
+            complementary_gm: 0.0,
             branches: vec![],
             mirrors: vec![],
             pairs: vec![],
             nodes: vec![],
+            replica: vec![],
         }
     }
 
@@ -737,7 +1147,7 @@ mod tests {
     fn just_under_and_over(role: MirrorRole, under: f64, over: f64, rule: &str) {
         let facts = facts(1e-9);
         let mut design = empty();
-        design.mirrors = vec![("tested".into(), mirror(role, under * 1e-9))];
+        design.mirrors = vec![("tested".into(), mirror(role.clone(), under * 1e-9))];
         let broken = broken_with(&design, &facts);
         assert_eq!(broken.len(), 1);
         assert!(broken[0].contains(&format!("mirror tested (MD, MC) carries {under:.2}x")), "{broken:?}");
@@ -839,7 +1249,7 @@ mod tests {
 
     fn pair(name: &str, area: f64, share: f64) -> (String, Pair) {
         let device = Device::new(name, Pmos, area, 1.0, 1);
-        (name.to_string(), Pair { stage: Stage::Filter, first: device.clone(), second: device, share })
+        (name.to_string(), Pair { stage: Stage::Filter, first: device.clone(), second: device, share, current: None })
     }
 
     #[test]
@@ -927,6 +1337,189 @@ mod tests {
         let facts = Facts::read(&cases().join("incomplete.toml")).unwrap();
         let error = slicer(&facts, SLICER_CAPACITANCE, SLICER_TAU).and_then(|design| size(&design, &facts).map(|_| ())).err().unwrap();
         assert!(error.contains("no figure"), "{error}");
+    }
+
+    fn committed_facts() -> Facts {
+        Facts::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").join(FACTS_FILE)).unwrap()
+    }
+
+    /// Every device of a design's mirrors and pairs, against the W, L and fingers of its netlist.
+    fn check_against_netlist(design: &Design, netlist: &str) {
+        let number = |field: &str, line: &str| -> f64 {
+            let value = line.split_whitespace().find_map(|word| word.strip_prefix(field)).unwrap_or_else(|| panic!("{line}"));
+            value.trim_end_matches('u').parse().unwrap()
+        };
+        let mut devices: Vec<&Device> = design.mirrors.iter().flat_map(|(_, m)| [&m.diode, &m.copy]).collect();
+        devices.extend(design.pairs.iter().flat_map(|(_, p)| [&p.first, &p.second]));
+        for device in devices {
+            let instances: Vec<&str> = device.name.split(", ").collect();
+            for instance in &instances {
+                let prefix = format!("X{instance} ");
+                let line = netlist.lines().find(|line| line.starts_with(&prefix)).unwrap_or_else(|| panic!("no {instance} in the netlist"));
+                let fingers = number("ng=", line);
+                assert_eq!(fingers as u32, device.fingers, "{line}");
+                assert!((number("w=", line) / fingers - device.width).abs() < 1e-9, "{line}");
+                assert!((number("l=", line) * instances.len() as f64 - device.length).abs() < 1e-9, "{line}");
+            }
+        }
+    }
+
+    #[test]
+    fn each_candidate_builds_and_names_itself() {
+        let facts = committed_facts();
+        for name in CANDIDATES {
+            let design = candidate(name, &facts, SLICER_CAPACITANCE, SLICER_TAU).unwrap();
+            let report = size(&design, &facts).unwrap().report;
+            if name != "starting_point" {
+                assert!(report.starts_with(&format!("# slicer, candidate {name}:")), "{report}");
+            }
+        }
+        assert!(candidate("no_such", &facts, SLICER_CAPACITANCE, SLICER_TAU).is_err());
+    }
+
+    #[test]
+    fn candidates_follow_their_netlists() {
+        let facts = committed_facts();
+        let study = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../benches/slicer/study");
+        for name in ["pmos_pair", "fixed_replica"] {
+            let netlist = std::fs::read_to_string(study.join(format!("{name}.spice"))).unwrap();
+            check_against_netlist(&candidate(name, &facts, SLICER_CAPACITANCE, SLICER_TAU).unwrap(), &netlist);
+        }
+        let block = crate::cells::find_block("slicer").unwrap();
+        let netlist = crate::block::build(&block, crate::tech::KIT).unwrap().netlist;
+        check_against_netlist(&complementary(&facts, SLICER_CAPACITANCE, true).unwrap(), &netlist);
+    }
+
+    /// The built filter's verdict. A change of the cell, the facts or the rules shows here.
+    #[test]
+    fn tracking_replica_breaks_these_rules() {
+        let facts = committed_facts();
+        let design = complementary(&facts, SLICER_CAPACITANCE, true).unwrap();
+        let sizing = size(&design, &facts).unwrap();
+        assert!(sizing.report.contains("gm_eff = 1.168 nS"), "{}", sizing.report);
+        assert!(sizing.report.contains("REF      sum                                 0.475 pA of 1.000 pA"), "{}", sizing.report);
+        let sink = "sink_top_A, sink_top_B, sink_bottom_A, sink_bottom_B, replica_top_A, replica_top_B, replica_bottom_A, replica_bottom_B";
+        let expected = [
+            "pair pmos_input (pmos_pair_A, pmos_pair_B) has a sigma of 0.598 mV, over its 0.35 mV share".to_string(),
+            "pair nmos_input (nmos_pair_A, nmos_pair_B) has a sigma of 0.771 mV, over its 0.35 mV share".to_string(),
+            "pair upper_in (upper_A, divided_B) has a sigma of 0.394 mV, over its 0.35 mV share".to_string(),
+            "pair upper_ref (upper_B, divided_A) has a sigma of 0.394 mV, over its 0.35 mV share".to_string(),
+            format!("pair sink ({sink}) has a sigma of 1.545 mV, over its 0.35 mV share"),
+            "pair standing (standing_A, standing_B) has a sigma of 1.426 mV, over its 0.35 mV share".to_string(),
+        ];
+        assert_eq!(sizing.broken, expected);
+    }
+
+    fn twins(copy_fingers: u32, twin: &str) -> Vec<String> {
+        let mut design = empty();
+        let mut other = mirror(MirrorRole::Bias, 10e-9);
+        other.copy.fingers = copy_fingers;
+        design.mirrors = vec![
+            ("lower_in".into(), mirror(MirrorRole::SignalTwin { twin: twin.into() }, 1e-9)),
+            ("lower_ref".into(), other),
+        ];
+        broken_with(&design, &facts(1e-9))
+    }
+
+    #[test]
+    fn twin_mirror_has_no_margin_rule_but_needs_its_twin() {
+        assert!(twins(1, "lower_ref").is_empty());
+        let missing = twins(1, "upper_ref");
+        assert_eq!(missing.len(), 1);
+        assert!(missing[0].contains("names upper_ref as its twin, which is not another mirror"), "{missing:?}");
+        assert_eq!(twins(1, "lower_in").len(), 1);
+        let different = twins(2, "lower_ref");
+        assert_eq!(different.len(), 1);
+        assert!(different[0].contains("whose diode or copy differs"), "{different:?}");
+    }
+
+    #[test]
+    fn twin_mirror_is_reported_as_such() {
+        let mut design = empty();
+        design.mirrors = vec![("twin".into(), mirror(MirrorRole::SignalTwin { twin: "other".into() }, 1e-9)), ("other".into(), mirror(MirrorRole::Bias, 10e-9))];
+        let report = size(&design, &facts(1e-9)).unwrap().report;
+        assert!(report.contains("twin of other, ratio to be shown at ff_hot"), "{report}");
+    }
+
+    /// REF with one partnered gate of 200 um2, 2 pA at 1e-14 A/um2, and R holding the given leak.
+    fn partnered_reference(partner: Leak) -> Sizing {
+        let own = Leak::Gate { name: "MA gate".into(), kind: Pmos, area: 200.0, bias: "diode_0p3".into() };
+        let mut design = empty();
+        design.nodes = vec![Node { name: "REF".into(), current: None, leaks: vec![Leak::Partnered { leak: Box::new(own), partner: "MB gate".into() }] }];
+        design.replica = vec![partner];
+        size(&design, &facts(1e-9)).unwrap()
+    }
+
+    #[test]
+    fn partnered_leak_adds_zero() {
+        let sizing = partnered_reference(Leak::Gate { name: "MB gate".into(), kind: Pmos, area: 200.0, bias: "diode_0p3".into() });
+        assert!(sizing.broken.is_empty(), "{:?}", sizing.broken);
+        assert!(sizing.report.contains("2.000 pA  cancelled by MB gate on R"), "{}", sizing.report);
+        assert!(sizing.report.contains("sum                                 0.000 pA"), "{}", sizing.report);
+    }
+
+    #[test]
+    fn partnered_leak_with_a_missing_or_different_partner_fails() {
+        let cases = [
+            (Leak::Gate { name: "MC gate".into(), kind: Pmos, area: 200.0, bias: "diode_0p3".into() }, "which is not on R"),
+            (Leak::Gate { name: "MB gate".into(), kind: Pmos, area: 199.0, bias: "diode_0p3".into() }, "which differs"),
+            (Leak::Gate { name: "MB gate".into(), kind: Nmos, area: 200.0, bias: "diode_0p3".into() }, "which differs"),
+            (Leak::Gate { name: "MB gate".into(), kind: Pmos, area: 200.0, bias: "vgs0".into() }, "which differs"),
+            (Leak::Junction { name: "MB gate".into(), kind: Pmos, area: 200.0 }, "which differs"),
+        ];
+        for (partner, reason) in cases {
+            let sizing = partnered_reference(partner);
+            assert_eq!(sizing.broken.len(), 2, "{:?}", sizing.broken);
+            assert!(sizing.broken[0].contains(reason), "{:?}", sizing.broken);
+            assert!(sizing.broken[1].starts_with("leakage on REF is 2.000 pA"), "{:?}", sizing.broken);
+        }
+    }
+
+    #[test]
+    fn largest_leak_skips_cancelled_ones_in_either_order() {
+        let facts = facts(1e-9);
+        let small = Leak::Gate { name: "MS gate".into(), kind: Pmos, area: 150.0, bias: "diode_0p3".into() };
+        let large = Leak::Junction { name: "MJ drain".into(), kind: Pmos, area: 0.1 };
+        let cancelled = Leak::Partnered { leak: Box::new(large.clone()), partner: "MR drain".into() };
+        for leaks in [vec![small.clone(), cancelled.clone()], vec![cancelled, small]] {
+            let mut design = empty();
+            design.nodes = vec![Node { name: "REF".into(), current: None, leaks }];
+            design.replica = vec![Leak::Junction { name: "MR drain".into(), kind: Pmos, area: 0.1 }];
+            let broken = broken_with(&design, &facts);
+            assert_eq!(broken.len(), 1, "{broken:?}");
+            assert!(broken[0].contains("leakage on REF is 1.500 pA"), "{broken:?}");
+            assert!(broken[0].contains("the largest is MS gate"), "{broken:?}");
+        }
+    }
+
+    #[test]
+    fn standing_current_weighs_a_pair_more() {
+        let facts = facts(1e-9);
+        let mut design = empty();
+        let (name, mut weighed) = pair("standing", 19.36, 1e-3);
+        let signal = design.gm * 1.4 * thermal_voltage(27.0);
+        weighed.current = Some(signal);
+        assert!((pair_weight(&design, &facts, &weighed).unwrap() - 1.0).abs() < 1e-9);
+        weighed.current = Some(5.0 * signal);
+        assert!((pair_weight(&design, &facts, &weighed).unwrap() - 5.0).abs() < 1e-9);
+        weighed.stage = Stage::Comparator;
+        design.pairs = vec![(name, weighed)];
+        assert!(size(&design, &facts).is_err());
+    }
+
+    #[test]
+    fn complementary_gm_follows_its_own_slope() {
+        let mut text = String::new();
+        for (kind, tt, hot) in [("pmos", 1.4, 1.4), ("nmos", 1.4, 2.8)] {
+            writeln!(text, "slope_n.{kind}.tt_27.below = {tt}\nslope_n.{kind}.ff_85.below = {hot}").unwrap();
+        }
+        let facts = Facts::parse(&text, "slopes").unwrap();
+        let mut design = empty();
+        design.gm = 2e-9;
+        let hot = thermal_voltage(27.0) / thermal_voltage(85.0);
+        assert!((transconductance_at(&design, &facts, &FF_HOT).unwrap() - 2e-9 * hot).abs() < 1e-18);
+        design.complementary_gm = 1e-9;
+        assert!((transconductance_at(&design, &facts, &FF_HOT).unwrap() - 1.5e-9 * hot).abs() < 1e-18);
     }
 
     /// The starting point is a listed miss on signoff/pending: the p+ drain of MP5 puts REF

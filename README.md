@@ -42,30 +42,30 @@ The slicer starts at schematic level from the facts that set its design.
 |---|---|---|
 | Devices bench | benches/devices/, doc/process_facts.md | ngspice decks on the kit's models for the Vgs = 0 current, the subthreshold slope, the gate and junction currents and the threshold mismatch, at three corners. `make facts` writes the note and benches/devices/process_facts.toml, which says it is generated |
 | Stimulus | python/stimulus.py, benches/slicer/stimulus.inc | the log-law source v = VDC + a ln(1 + m s(t)) for a sine, square or sawtooth, its cycle mean for REF's .ic, and the ngspice include that it generates |
-| Sizing | crates/lassotile/src/sizing.rs | `lassotile size slicer` prints gm_eff, the currents, tau over corners and crossings, the mirror margins at ff 85 C, the pair areas and sigmas, and the leakage on REF, and refuses a design that breaks a rule of the plan |
+| Sizing | crates/lassotile/src/sizing.rs | `lassotile size slicer` prints gm_eff, the currents, tau over corners and crossings, the mirror margins at ff 85 C, the pair areas and sigmas, and the leakage on REF of a filter candidate, and refuses one that breaks a rule of the plan |
 | Review table | doc/design_review.rst | the plan's review findings R1 to R16 with the test or run that covers each |
 
-The sizing code sizes a starting point, the plan's first filter candidate with the two-stage comparator. It is refused at present, because the p+ drain of the divided pmos copy on REF puts 3.75 pA there at ff_hot against 1.0 pA. That refusal stands on signoff/pending, and a Rust test fails if any other rule of the starting point breaks. Choosing the topology is step 2.
+The sizing code first sized a starting point, the plan's first filter candidate with the two-stage comparator, and refused it because the p+ drain of the divided pmos copy on REF puts 3.75 pA there at ff_hot against 1.0 pA. `lassotile size slicer --candidate NAME` now also describes the three filter candidates of step 2, and without the flag it sizes the chosen one.
 
 Two figures of the devices bench differ from the plan's by more than 20%. The pmos current per square at Vgs = 0 is 2.16 pA at tt and 154 pA at ff 85 C against 4.6 pA and 0.20 nA. The plan's figures match the drain current, which includes the gate current that tunnels to the drain. doc/process_facts.md gives both.
 
 ## Slicer study, step 2
 
-The filter is built as the slicer cell in cells/slicer.rs, and doc/filter_study.rst gives its design, its figures at three corners, the candidates and the misses.
+The filter is built as the slicer cell in cells/slicer.rs. doc/filter_study.rst gives its design, its figures at three corners, the two rival candidates and the choice.
 
 | Part | Files | What it does |
 |---|---|---|
-| Slicer cell | cells/slicer.rs, crates/lassotile/src/block.rs | the filter as tiler-drawable groups with its 8 pF cap_cmim, netlisted as one flat subcircuit with ports IN, REF, IBF, VDD and VSS |
+| Slicer cell | cells/slicer.rs, crates/lassotile/src/block.rs | the filter as tiler-drawable groups with its capacitors, netlisted as one flat subcircuit with ports IN, REF, IBF, VDD and VSS |
 | Settle bench | benches/slicer/settle.sp, benches/slicer/settle_measure.inc, python/settle.py | REF's settling after a 100 mV step, against a final value from an operating point at the stepped IN. python/settle.py feeds a recorded trace to the same measure for its tests |
-| Filter study | python/filter_study.py | REF - IN and supply current, the headroom sweep, the terminals on REF, tau, the mismatch offset and the tolerance check of a filter subcircuit |
+| Filter study | python/filter_study.py, benches/slicer/study/ | REF - IN and supply current, the headroom sweep, the terminals on REF or R, tau, the settle bench, the mismatch offset and the tolerance check of a filter subcircuit, and the two rival filters |
 
-The filter settles in 21 ms to 27 ms at tt and at ss_cold from 0.4 V. It gives no settling time at ff_hot, where REF falls to about 0.07 V, and from 0.8 V to 0.9 V at ss_cold, where its pmos pair runs out of headroom. Those misses and the REF leakage at tt from 0.8 V stand on signoff/pending.
+The chosen filter has complementary input pairs and a sink on REF whose replica node follows IN. It settles within 40.1 ms at every point of the settle row, which now holds on the schematic. tau lies between 3.7 ms and 10.9 ms at the three corners, REF - IN within 1.7 mV, and the net leakage on REF within 1.0 pA at ff_hot.
 
 ## Sign-off
 
 signoff/primitives.toml includes signoff/primitives.limits.toml, a copy of the shared lock made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root. The slicer and flash limits came along with it. `signoff run` compares the copies with the lock by itself.
 
-signoff/slicer.toml includes the slicer's limits with no layout yet. Only the settle bench exists, and it runs on the schematic at three corners. Every row stands on signoff/pending, so `make test` ends that run with SIGNOFF OPEN. The stretch rows, the slicer's views and planted faults and the filter's misses stand there under the project's own keys.
+signoff/slicer.toml includes the slicer's limits with no layout yet. Only the settle bench exists, and its schematic item holds at three corners. Every other row, and the extracted items, stand on signoff/pending, so `make test` ends that run with SIGNOFF OPEN. The stretch rows, the slicer's views and planted faults and the filter's listed cases stand there under the project's own keys.
 
 The lock sets no row for the primitives, so the project adds its own, each simulated by signoff on the extracted netlist.
 
@@ -101,7 +101,7 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
     cells/                              one cell per file
     benches/primitives/                 ngspice decks of the project's own rows
     benches/devices/                    the devices bench and the process facts file
-    benches/slicer/                     the slicer's stimulus include and settle bench
+    benches/slicer/                     the slicer's stimulus include, settle bench and rival filters
     python/                             figure checks, the stimulus, and their tests
     tests/cases/, tests/fixtures/       test inputs we write, and saved tool output
     doc/                                design notes, process facts, the filter study, the review table

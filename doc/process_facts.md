@@ -63,36 +63,34 @@ Every figure in this table is within 20% of the plan's.
 
 ### Every width and length
 
-The facts file holds the current per square for every width and length below. The kit's models are fitted for W and L up to 10 um, so the columns at L = 30 and 100 um are the model's extrapolation.
+The facts file holds the current per square for every width and length below. The kit's models are fitted for W and L up to 10 um, so the columns at L = 30, 100, 200, 400 and 800 um are the model's extrapolation.
 
-The nmos current per square rises with L at every width and condition, so an nmos's current at Vgs = 0 does not follow W/L alone. A longer device of the same W/L leaks more per square.
-
-| Type | Condition | W (um) | L = 1 um | L = 3 um | L = 10 um | L = 30 um | L = 100 um |
-|---|---|---|---|---|---|---|---|
-| nmos | tt_27 | 0.15 | 289 pA | 799 pA | 1.7 nA | 2.99 nA | 5.18 nA |
-| nmos | tt_27 | 0.3 | 213 pA | 543 pA | 1.09 nA | 1.85 nA | 3.12 nA |
-| nmos | tt_27 | 1 | 203 pA | 475 pA | 910 pA | 1.5 nA | 2.46 nA |
-| nmos | tt_27 | 10 | 549 pA | 1.27 nA | 2.41 nA | 3.95 nA | 6.46 nA |
-| nmos | ff_85 | 0.15 | 34.8 nA | 68.6 nA | 105 nA | 139 nA | 180 nA |
-| nmos | ff_85 | 0.3 | 14.4 nA | 27.2 nA | 40.8 nA | 54 nA | 70.3 nA |
-| nmos | ff_85 | 1 | 8.6 nA | 15 nA | 21.7 nA | 28.2 nA | 36.5 nA |
-| nmos | ff_85 | 10 | 16.4 nA | 28.2 nA | 40.1 nA | 51.8 nA | 66.3 nA |
-| nmos | ss_m40 | 0.15 | 118 fA | 564 fA | 2.02 pA | 5.45 pA | 14.6 pA |
-| nmos | ss_m40 | 0.3 | 207 fA | 921 fA | 3.08 pA | 7.93 pA | 20.3 pA |
-| nmos | ss_m40 | 1 | 401 fA | 1.65 pA | 5.23 pA | 12.9 pA | 32 pA |
-| nmos | ss_m40 | 10 | 1.89 pA | 7.67 pA | 24.1 pA | 59.2 pA | 145 pA |
-| pmos | tt_27 | 0.15 | 2.11 pA | 1.94 pA | 1.98 pA | 2.07 pA | 2.33 pA |
-| pmos | tt_27 | 0.3 | 2.48 pA | 2.64 pA | 2.75 pA | 2.8 pA | 2.87 pA |
-| pmos | tt_27 | 1 | 2.23 pA | 2.5 pA | 2.62 pA | 2.64 pA | 2.59 pA |
-| pmos | tt_27 | 10 | 1.81 pA | 2.06 pA | 2.16 pA | 2.17 pA | 2.1 pA |
-| pmos | ff_85 | 0.15 | 358 pA | 358 pA | 367 pA | 369 pA | 364 pA |
-| pmos | ff_85 | 0.3 | 258 pA | 282 pA | 293 pA | 294 pA | 286 pA |
-| pmos | ff_85 | 1 | 175 pA | 196 pA | 204 pA | 204 pA | 197 pA |
-| pmos | ff_85 | 10 | 130 pA | 147 pA | 154 pA | 153 pA | 147 pA |
-| pmos | ss_m40 | 0.15 | 5.03 fA | 12.9 fA | 40.9 fA | 121 fA | 401 fA |
-| pmos | ss_m40 | 0.3 | 3.97 fA | 8.06 fA | 22.2 fA | 62.2 fA | 202 fA |
-| pmos | ss_m40 | 1 | 2.91 fA | 4.43 fA | 8.79 fA | 20.8 fA | 62.7 fA |
-| pmos | ss_m40 | 10 | 2.07 fA | 2.54 fA | 3.11 fA | 4.33 fA | 8.44 fA |
+| Type | Condition | W (um) | L = 1 um | L = 3 um | L = 10 um | L = 30 um | L = 100 um | L = 200 um | L = 400 um | L = 800 um |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nmos | tt_27 | 0.15 | 289 pA | 799 pA | 1.7 nA | 2.99 nA | 5.18 nA | 6.91 nA | 8.95 nA | 10.8 nA |
+| nmos | tt_27 | 0.3 | 213 pA | 543 pA | 1.09 nA | 1.85 nA | 3.12 nA | 4.12 nA | 5.35 nA | 6.74 nA |
+| nmos | tt_27 | 1 | 203 pA | 475 pA | 910 pA | 1.5 nA | 2.46 nA | 3.22 nA | 4.16 nA | 5.28 nA |
+| nmos | tt_27 | 10 | 549 pA | 1.27 nA | 2.41 nA | 3.95 nA | 6.46 nA | 8.43 nA | 10.9 nA | 13.8 nA |
+| nmos | ff_85 | 0.15 | 34.8 nA | 68.6 nA | 105 nA | 139 nA | 180 nA | 203 nA | 216 nA | 180 nA |
+| nmos | ff_85 | 0.3 | 14.4 nA | 27.2 nA | 40.8 nA | 54 nA | 70.3 nA | 80.4 nA | 89.3 nA | 89.9 nA |
+| nmos | ff_85 | 1 | 8.6 nA | 15 nA | 21.7 nA | 28.2 nA | 36.5 nA | 41.8 nA | 47 nA | 50 nA |
+| nmos | ff_85 | 10 | 16.4 nA | 28.2 nA | 40.1 nA | 51.8 nA | 66.3 nA | 75.6 nA | 84.9 nA | 92 nA |
+| nmos | ss_m40 | 0.15 | 118 fA | 564 fA | 2.02 pA | 5.45 pA | 14.6 pA | 24.7 pA | 40.5 pA | 63.6 pA |
+| nmos | ss_m40 | 0.3 | 207 fA | 921 fA | 3.08 pA | 7.93 pA | 20.3 pA | 33.7 pA | 54.6 pA | 86.3 pA |
+| nmos | ss_m40 | 1 | 401 fA | 1.65 pA | 5.23 pA | 12.9 pA | 32 pA | 52.3 pA | 83.5 pA | 131 pA |
+| nmos | ss_m40 | 10 | 1.89 pA | 7.67 pA | 24.1 pA | 59.2 pA | 145 pA | 237 pA | 377 pA | 588 pA |
+| pmos | tt_27 | 0.15 | 2.11 pA | 1.94 pA | 1.98 pA | 2.07 pA | 2.33 pA | 2.68 pA | 3.39 pA | 4.76 pA |
+| pmos | tt_27 | 0.3 | 2.48 pA | 2.64 pA | 2.75 pA | 2.8 pA | 2.87 pA | 2.98 pA | 3.2 pA | 3.55 pA |
+| pmos | tt_27 | 1 | 2.23 pA | 2.5 pA | 2.62 pA | 2.64 pA | 2.59 pA | 2.54 pA | 2.44 pA | 2.15 pA |
+| pmos | tt_27 | 10 | 1.81 pA | 2.06 pA | 2.16 pA | 2.17 pA | 2.1 pA | 2 pA | 1.81 pA | 1.32 pA |
+| pmos | ff_85 | 0.15 | 358 pA | 358 pA | 367 pA | 369 pA | 364 pA | 355 pA | 335 pA | 275 pA |
+| pmos | ff_85 | 0.3 | 258 pA | 282 pA | 293 pA | 294 pA | 286 pA | 274 pA | 247 pA | 167 pA |
+| pmos | ff_85 | 1 | 175 pA | 196 pA | 204 pA | 204 pA | 197 pA | 185 pA | 159 pA | 79.1 pA |
+| pmos | ff_85 | 10 | 130 pA | 147 pA | 154 pA | 153 pA | 147 pA | 137 pA | 113 pA | 39.5 pA |
+| pmos | ss_m40 | 0.15 | 5.03 fA | 12.9 fA | 40.9 fA | 121 fA | 401 fA | 801 fA | 1.6 pA | 3.2 pA |
+| pmos | ss_m40 | 0.3 | 3.97 fA | 8.06 fA | 22.2 fA | 62.2 fA | 202 fA | 402 fA | 802 fA | 1.6 pA |
+| pmos | ss_m40 | 1 | 2.91 fA | 4.43 fA | 8.79 fA | 20.8 fA | 62.7 fA | 123 fA | 242 fA | 482 fA |
+| pmos | ss_m40 | 10 | 2.07 fA | 2.54 fA | 3.11 fA | 4.33 fA | 8.44 fA | 14.3 fA | 26.2 fA | 49.8 fA |
 
 ## Subthreshold slope
 
