@@ -25,7 +25,7 @@ def expected_keys():
     for kind in TYPES:
         for condition in CONDITIONS:
             for width in ("0p15", "0p3", "1", "10"):
-                for length in ("1", "3", "10", "30", "100"):
+                for length in ("1", "3", "10", "30", "100", "200", "400", "800"):
                     keys.add(f"leak_a_per_sq.{kind}.{condition}.w{width}_l{length}")
             for terminal in ("drain", "gate", "source"):
                 keys.add(f"{terminal}_a.{kind}.{condition}")
