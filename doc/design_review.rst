@@ -103,7 +103,7 @@ Commands named below run from the project's root. ``lassotile size slicer`` prin
      - high
      - Five times for bias mirrors only, twenty-five times or Vds-matched for signal-path mirrors. The area budget is 7200 um2.
      - Sizing tests at 4.9, 5.1, 24.9 and 25.1 times, and slicer.area_um2 once laid out.
-     - Sizing tests run and passing. Area not built yet, step 5.
+     - Sizing tests run and passing. In the chosen filter every bias mirror keeps 5x, the least 8.29x on the nmos tail, and every signal-path mirror is Vds-matched or a twin (``lassotile size slicer``). Area not built yet, step 5.
    * - R15
      - The pmos probe at ff_hot. Its load carried far more than its tail, which the plan's rules did not explain.
      - low
@@ -161,7 +161,7 @@ Two more results bear on step 2.
 Filter of study step 2
 ~~~~~~~~~~~~~~~~~~~~~~
 
-We chose the candidate with complementary input pairs and a replica that follows IN, among three that were simulated at tt, ss_cold and ff_hot. Its sink on REF and a replica share gate and source, matched cascodes hold their drains at one voltage, and a loop with its own complementary pair holds the replica node at IN, so that the leakage of REF's devices is cancelled by identical devices on the replica node. It settles within 40.1 ms at every point of the settle row, holds REF - IN within 1.7 mV at the three corners, and keeps the net leakage on REF within 1.0 pA. At 0.6 V and tt its offset over 40 samples has a mean of 0.02 mV and a sigma of 2.10 mV, twice the plan's share for the filter. It draws 16.1 nA at tt with IBF and has 4618 um2 of gate area. doc/filter_study.rst holds the figures of all three candidates and the reasons for the choice.
+We chose the candidate with complementary input pairs and a replica that follows IN, among three that were simulated at tt, ss_cold and ff_hot. Its sink on REF and a replica share gate and source, matched cascodes hold their drains at one voltage, and a loop with its own complementary pair holds the replica node at IN, so that the leakage of REF's devices is cancelled by identical devices on the replica node. It settles within 40.1 ms at every point of the settle row, holds REF - IN within 1.7 mV at the three corners, and keeps the net leakage on REF within 1.0 pA. At 0.6 V and tt its offset over 40 samples has a mean of 0.02 mV and a sigma of 2.10 mV, twice the plan's share for the filter. It draws 16.1 nA at tt with IBF and has 4618 um2 of gate area. doc/filter_study.rst holds the figures of all three candidates and the reasons for the choice. The tau floor of 2.2 ms from R22 holds with a least tau of 3.68 ms at ff_hot.
 
 Cases from the second reading of the plan
 -----------------------------------------
