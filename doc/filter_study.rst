@@ -8,6 +8,8 @@ Every figure names the command that made it. The commands run from the project's
 The design
 ----------
 
+We started from the two plain followers of the plan's probes, which ``python3 ../shared/probes/run.py`` reruns. The pmos follower lost its tail at ss_cold with IN at 0.92 V, and at ff_hot its nmos load and its pair's wells leaked more than the 105 pA tail carried. The nmos follower's REF-side device sat in its linear region with gate and drain on REF. The filter below answers each of these. A second pair covers the top of IN's range, no device has gate and drain on REF, and every gate and diffusion on REF has a partner on a replica node, so that their leakage cancels instead of adding.
+
 cells/slicer.rs describes the slicer as a block of matched groups and two capacitors, and ``lassotile build slicer`` netlists it into build/spice/slicer.spice. Every group is a row that the tiler can draw, with fingers of at least 0.3 um and an even count of each device in each row.
 
 .. list-table::
@@ -167,7 +169,7 @@ At ff_hot with IN at 0.4 V the terminals on REF and their partners on R are thes
      - signed sum
      - 12.82
 
-The replica sinks all that reaches R, leakage included, and the sink copies it from REF. What moves REF is therefore the signed sum on REF minus the signed sum on R. It is 0.93 pA at 0.4 V and 0.72 pA at 0.8 V at ff_hot, and 0.10 pA and 0.12 pA at tt, all within the budget of 1.0 pA. The sum of magnitudes on REF alone is 14.5 pA at ff_hot. It would break the budget if R did not follow REF, which is the fault of the rival with a fixed R below.
+R is the only other picoampere node of the signal path. X and R2 are the sources of the cascodes, and G is held by its diode. The replica sinks all that reaches R, leakage included, and the sink copies it from REF. What moves REF is therefore the signed sum on REF minus the signed sum on R. It is 0.93 pA at 0.4 V and 0.72 pA at 0.8 V at ff_hot, and 0.10 pA and 0.12 pA at tt, all within the budget of 1.0 pA. The sum of magnitudes on REF alone is 14.5 pA at ff_hot. It would break the budget if R did not follow REF, which is the fault of the rival with a fixed R below.
 
 By hand, gm_eff at ff_hot is 7.2 pF over 3.69 ms, 1.95 nS. The net 0.93 pA moves REF by +0.48 mV at 0.4 V, and 0.72 pA by +0.37 mV at 0.8 V. FS dc gives +0.74 mV and +0.52 mV. The signs agree, and the rest is the OTA's own systematic offset, which reads 0.13 mV to 0.20 mV at tt where the net leakage is near zero.
 
