@@ -8,7 +8,7 @@ Every figure names the command that made it. The commands run from the project's
 The design
 ----------
 
-We started from the two plain followers of the plan's probes, which ``python3 ../shared/probes/run.py`` reruns. The pmos follower lost its tail at ss_cold with IN at 0.92 V, and at ff_hot its nmos load and its pair's wells leaked more than the 105 pA tail carried. The nmos follower's REF-side device sat in its linear region with gate and drain on REF. The filter below answers each of these. A second pair covers the top of IN's range, no device has gate and drain on REF, and every gate and diffusion on REF has a partner on a replica node, so that their leakage cancels instead of adding.
+We started from the two plain followers of the plan's probes, which ``python3 ../shared/probes/run.py`` reruns. The pmos follower lost its tail at ss_cold with IN at 0.92 V, and at ff_hot its pair's wells added 20 pA to 50 pA each through their junctions, so that its load carried about 185 pA against a tail of 105 pA. The nmos follower's REF-side device sat in its linear region with gate and drain on REF. The filter below answers each of these. A second pair covers the top of IN's range, no device has gate and drain on REF, and every gate and diffusion on REF has a partner on a replica node, so that their leakage cancels instead of adding.
 
 cells/slicer.rs describes the slicer as a block of matched groups and two capacitors, and ``lassotile build slicer`` netlists it into build/spice/slicer.spice. Every group is a row that the tiler can draw, with fingers of at least 0.3 um and an even count of each device in each row.
 
