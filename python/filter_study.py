@@ -212,6 +212,17 @@ def check_output(text, fallback=False):
         raise StudyError("ngspice: gmin and source stepping failed, and the operating point came from the transient fallback")
 
 
+def finite(word, what):
+    """Return a printed number, or raise StudyError for one that does not parse or is not finite."""
+    try:
+        number = float(word)
+    except ValueError:
+        raise StudyError(f"{what} is not a number: {word!r}") from None
+    if not math.isfinite(number):
+        raise StudyError(f"{what} is not finite: {word!r}")
+    return number
+
+
 def read_values(text, names, fallback=False):
     """Return the printed value of each name, or raise StudyError for a missing, repeated or non-finite one."""
     check_output(text, fallback)
@@ -224,13 +235,7 @@ def read_values(text, names, fallback=False):
         found = printed.get(name.lower(), [])
         if len(found) != 1:
             raise StudyError(f"ngspice printed {name} {len(found)} times, and once is needed")
-        try:
-            number = float(found[0])
-        except ValueError:
-            raise StudyError(f"{name} is not a number: {found[0]!r}") from None
-        if not math.isfinite(number):
-            raise StudyError(f"{name} is not finite: {found[0]!r}")
-        values[name] = number
+        values[name] = finite(found[0], name)
     return values
 
 
@@ -251,14 +256,7 @@ def read_columns(text, names, rows):
         if len(line) != len(header):
             raise StudyError(f"a sweep row has {len(line)} values for {len(header)} columns")
         for name in names:
-            word = line[header.index(name.lower())]
-            try:
-                number = float(word)
-            except ValueError:
-                raise StudyError(f"{name} is not a number in the sweep file: {word!r}") from None
-            if not math.isfinite(number):
-                raise StudyError(f"{name} is not finite in the sweep file: {word!r}")
-            columns[name].append(number)
+            columns[name].append(finite(line[header.index(name.lower())], f"{name} in the sweep file"))
     return columns
 
 
