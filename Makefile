@@ -1,5 +1,5 @@
 CELLS := pair_s pair_m pair_l mirror_s mirror_m mirror_l
-BLOCKS := slicer
+BLOCKS := slicer comparator
 LASSOTILE := target/release/lassotile
 
 .PHONY: all generator test facts facts-check size clean
@@ -11,7 +11,7 @@ all: generator
 generator:
 	cargo build --release --locked
 
-# UNIT TESTS, SIGN-OFF, FIGURES AGAINST A SECOND SOURCE
+# UNIT TESTS, SIGN-OFF, COMPARATOR STUDY, FIGURES AGAINST A SECOND SOURCE
 test: all
 	cargo test --release --locked
 	python3 -m pytest -q python/tests
@@ -19,6 +19,10 @@ test: all
 	$(MAKE) --no-print-directory facts-check
 	signoff run signoff/primitives.toml
 	signoff run signoff/slicer.toml
+	python3 python/comparator_study.py hand
+	python3 python/comparator_study.py headroom
+	python3 python/comparator_study.py corners --jobs 2
+	python3 python/comparator_study.py floor --jobs 2
 	python3 python/compare_area.py pair_m
 	python3 python/gate_width.py $(CELLS)
 	@echo "signoff/pending:"

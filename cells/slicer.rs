@@ -1,30 +1,11 @@
-use crate::block::Block;
-use crate::cell::{Cell, Mos, Role};
+use super::comparator;
+use crate::block::{group, Block};
+use crate::cell::{Mos, Role};
 
-/// One group of matched fingers. Its ports are the nets its devices touch, and its bulk.
-fn group(name: &str, unit: Mos, bulk: &str, role: Role, devices: &[(char, [&str; 3])], rows: &[&str]) -> Cell {
-    let mut nets = vec![bulk];
-    for (_, terminals) in devices {
-        for net in terminals {
-            if !nets.contains(net) {
-                nets.push(net);
-            }
-        }
-    }
-    let mut cell = Cell::new(name, &nets, bulk, unit);
-    for (letter, terminals) in devices {
-        cell.device(*letter, role, *terminals);
-    }
-    for row in rows {
-        cell.row(row);
-    }
-    cell
-}
-
-/// The slicer until its comparator joins: the OTA-C filter, its bias and its 8 pF capacitor.
+/// The slicer: the OTA-C filter with its bias and its 8 pF capacitor, and the comparator.
 pub fn slicer() -> Block {
     use Role::{MirrorBranch, PairSide};
-    let mut block = Block::new("slicer", &["IN", "REF", "IBF", "VDD", "VSS"]);
+    let mut block = Block::new("slicer", &["IN", "REF", "OUT", "IBF", "IBC", "VDD", "VSS"]);
 
     // BIAS FROM THE IBF DIODE
     block.group(group(
@@ -173,5 +154,8 @@ pub fn slicer() -> Block {
     // The replica node needs 1 pF, or the loop breaks into a limit cycle on G after an input step.
     block.capacitor("CREF", "REF", "VSS", 73.0, 73.0);
     block.capacitor("CR", "R", "VSS", 26.0, 26.0);
+
+    // COMPARATOR
+    comparator::add(&mut block);
     block
 }

@@ -11,6 +11,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PORTS = ("in", "ref", "ibf", "vdd", "vss")
+# The slicer adds the comparator's output and bias to the filter's ports.
+SLICER_PORTS = ("in", "ref", "out", "ibf", "ibc", "vdd", "vss")
+IBC = 1e-9
+OUT_LOAD = "50f"
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 HEADROOM_LIMIT_UT = 4.0
 # Drain and source diffusions of a one-finger kit device reach z1 = 0.34 um from the gate.
@@ -295,6 +299,7 @@ def deck(study, corner, level, control, models=None, tolerance=1e-15, source=Non
         f"VDD vdd 0 {corner.vdd!r}",
         "VSS vss 0 0",
         f"IBF ibf 0 {study.ibf!r}",
+        *([f"IBC ibc 0 {IBC!r}", f"COUT out 0 {OUT_LOAD}"] if "ibc" in study.ports else []),
         f"VIN in 0 {source}",
         "XDUT " + " ".join(study.ports) + " " + (f"{study.cell}_sensed" if subcircuit else study.cell),
         *study.nodeset,
@@ -349,8 +354,10 @@ class Study:
         except OSError as error:
             raise StudyError(f"cannot read {netlist}: {error.strerror}") from None
         self.ports, self.instances, self.body = parse_subcircuit(text, self.cell)
-        if sorted(self.ports) != sorted(PORTS):
-            raise StudyError(f"subcircuit {self.cell} has ports {' '.join(self.ports)}, and {' '.join(PORTS).upper()} are needed")
+        if sorted(self.ports) not in (sorted(PORTS), sorted(SLICER_PORTS)):
+            raise StudyError(
+                f"subcircuit {self.cell} has ports {' '.join(self.ports)}, and {' '.join(PORTS).upper()} or {' '.join(SLICER_PORTS).upper()} are needed"
+            )
         self.failures = 0
 
     def instance(self, name):

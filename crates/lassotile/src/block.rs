@@ -3,7 +3,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::cell::{Cell, DUMMY};
+use crate::cell::{Cell, Mos, Role, DUMMY};
 use crate::tech::{self, Rule};
 use crate::tiler::{self, TiledRow};
 use crate::{netlist, save, view_path};
@@ -35,6 +35,26 @@ pub struct Block {
     pub ports: Vec<String>,
     pub groups: Vec<Cell>,
     pub capacitors: Vec<Capacitor>,
+}
+
+/// One group of matched fingers. Its ports are the nets its devices touch, and its bulk.
+pub fn group(name: &str, unit: Mos, bulk: &str, role: Role, devices: &[(char, [&str; 3])], rows: &[&str]) -> Cell {
+    let mut nets = vec![bulk];
+    for (_, terminals) in devices {
+        for net in terminals {
+            if !nets.contains(net) {
+                nets.push(net);
+            }
+        }
+    }
+    let mut cell = Cell::new(name, &nets, bulk, unit);
+    for (letter, terminals) in devices {
+        cell.device(*letter, role, *terminals);
+    }
+    for row in rows {
+        cell.row(row);
+    }
+    cell
 }
 
 impl Block {

@@ -3,6 +3,8 @@
 use crate::block::Block;
 use crate::cell::Cell;
 
+#[path = "../../../cells/comparator.rs"]
+mod comparator;
 #[path = "../../../cells/mirror_l.rs"]
 mod mirror_l;
 #[path = "../../../cells/mirror_m.rs"]
@@ -27,7 +29,7 @@ pub const ALL: [(&str, fn() -> Cell); 6] = [
     ("mirror_l", mirror_l::mirror_l),
 ];
 
-pub const BLOCKS: [(&str, fn() -> Block); 1] = [("slicer", slicer::slicer)];
+pub const BLOCKS: [(&str, fn() -> Block); 2] = [("slicer", slicer::slicer), ("comparator", comparator::comparator)];
 
 pub fn find(name: &str) -> Result<Cell, String> {
     ALL.iter()

@@ -18,6 +18,10 @@ pub const NODE_LEAKAGE_FRACTION: f64 = 0.01;
 /// The sawtooth at 200 Hz sets the floor and the settling row the ceiling, in seconds.
 pub const TAU_FLOOR: f64 = 2.2e-3;
 pub const TAU_CEILING: f64 = 14.0e-3;
+/// Least hysteresis of the comparator at every corner and mismatch sample, in volts.
+pub const HYSTERESIS_FLOOR: f64 = 2.5e-3;
+/// The mismatch samples that the hysteresis rules cover, in sigmas.
+pub const HYSTERESIS_SIGMAS: f64 = 3.0;
 
 const BOLTZMANN_OVER_CHARGE: f64 = 8.617_333_262e-5;
 const KELVIN: f64 = 273.15;
@@ -220,8 +224,9 @@ pub enum MirrorRole {
     /// In the signal path with diode and copy at equal Vds; a simulation at ff_hot must show its ratio.
     SignalVdsMatched,
     /// In the signal path, with a twin mirror in the other branch of identical devices at the same
-    /// terminal voltages. A ratio error common to both moves gm_eff and not REF, so the twin must
-    /// exist and match, and a simulation at ff_hot must show the ratio.
+    /// terminal voltages. A ratio error common to both moves gm_eff or the hysteresis and not REF
+    /// or the trip midpoint, so the twin must exist and match, and a simulation at ff_hot must show
+    /// the ratio.
     SignalTwin { twin: String },
 }
 
@@ -267,6 +272,23 @@ pub struct Pair {
     /// with a standing current, or one of two input pairs, the current it carries referred to
     /// REF, in amperes.
     pub current: Option<f64>,
+    /// The part of a single-pair stage's input-referred shift that the pair's threshold difference
+    /// gives, 1 for most pairs. A comparator pair in one of two parallel paths gives about half.
+    pub fraction: f64,
+}
+
+/// One side of the comparator's ratioed latch, a diode and the feedback device on its gate.
+#[derive(Clone, Debug)]
+pub struct LatchSide {
+    pub diode: Device,
+    pub feedback: Device,
+}
+
+impl LatchSide {
+    /// The feedback ratio alpha, the feedback device's current over the diode's.
+    pub fn ratio(&self) -> f64 {
+        self.feedback.squares() / self.diode.squares()
+    }
 }
 
 /// One gate or diffusion on a high-impedance node.
@@ -353,6 +375,8 @@ pub struct Design {
     pub nodes: Vec<Node>,
     /// Gates and diffusions on the replica node R that REF's leaks may name as partners.
     pub replica: Vec<Leak>,
+    /// The comparator's ratioed latch, where the design draws one.
+    pub latch: Option<[LatchSide; 2]>,
 }
 
 // CHECKS
@@ -395,13 +419,16 @@ pub fn pair_sigma(design: &Design, facts: &Facts, pair: &Pair) -> Result<f64, St
 /// Input-referred volts per volt of threshold difference in a pair.
 /// In weak inversion a threshold difference moves a current I by I dVt / (n UT), and gm_eff
 /// turns it back into a voltage. For a pair in proportion to the signal current this is
-/// n_input / n_device. A standing current through the pair makes it larger.
+/// n_input / n_device times the pair's fraction. A standing current through the pair makes it larger.
 pub fn pair_weight(design: &Design, facts: &Facts, pair: &Pair) -> Result<f64, String> {
     let kind = pair.first.kind;
     match pair.current {
-        None => input_weight(facts, kind, pair_input(design, pair)),
+        None => Ok(input_weight(facts, kind, pair_input(design, pair))? * pair.fraction),
         Some(_) if pair.stage != Stage::Filter => {
             Err(format!("pair of {} and {} gives a current, which only a filter pair may", pair.first.name, pair.second.name))
+        }
+        Some(_) if pair.fraction != 1.0 => {
+            Err(format!("pair of {} and {} gives both a current and a fraction", pair.first.name, pair.second.name))
         }
         Some(current) => Ok(current / (facts.slope(kind, &TT)? * thermal_voltage(TT.temperature) * design.gm)),
     }
@@ -445,6 +472,68 @@ fn pair_input(design: &Design, pair: &Pair) -> MosType {
         Stage::Filter => design.input,
         Stage::Comparator => design.comparator_input,
     }
+}
+
+/// n UT of a device type at a corner, in volts.
+fn slope_voltage(facts: &Facts, kind: MosType, corner: &Corner) -> Result<f64, String> {
+    Ok(facts.slope(kind, corner)? * thermal_voltage(corner.temperature))
+}
+
+/// The comparator's latch against the hysteresis rules, from its drawn devices.
+#[derive(Clone, Debug)]
+pub struct FeedbackRatio {
+    /// Sigma of each side's threshold difference, diode against feedback device, in volts.
+    pub sides: [f64; 2],
+    /// Sigma of the hysteresis, the sides in quadrature, in volts.
+    pub hysteresis: f64,
+    /// Sigma of ln(alpha1 alpha2).
+    pub logarithm: f64,
+    /// Least alpha for ln(alpha1 alpha2) to stay positive.
+    pub positive: f64,
+    /// Least alpha for the hysteresis floor at ss_cold.
+    pub floor: f64,
+    /// The geometric mean of the two sides' ratios.
+    pub drawn: f64,
+}
+
+impl FeedbackRatio {
+    /// The greater of the two least ratios, and the rule that sets it.
+    pub fn binding(&self) -> (f64, String) {
+        if self.floor >= self.positive {
+            (self.floor, format!("{:.1} mV of hysteresis at ss_cold", HYSTERESIS_FLOOR * 1e3))
+        } else {
+            (self.positive, "a positive ln(alpha1 alpha2)".to_string())
+        }
+    }
+}
+
+/// Hysteresis by hand, 2 n UT ln(alpha), with n of the comparator's input type.
+pub fn hysteresis(design: &Design, facts: &Facts, corner: &Corner, alpha: f64) -> Result<f64, String> {
+    Ok(2.0 * slope_voltage(facts, design.comparator_input, corner)? * alpha.ln())
+}
+
+/// The latch's figures at the plan's number of sigmas. A side's threshold difference moves its
+/// trip point by itself, so the hysteresis takes it input-referred with weight 1.
+pub fn feedback_ratio(design: &Design, facts: &Facts, latch: &[LatchSide; 2]) -> Result<FeedbackRatio, String> {
+    let mut sides = [0.0; 2];
+    for (sigma, side) in sides.iter_mut().zip(latch) {
+        let kind = side.diode.kind;
+        if side.feedback.kind != kind {
+            return Err(format!("latch side of {} and {} mixes device types", side.diode.name, side.feedback.name));
+        }
+        let device = facts.mismatch(kind)? * 1e-3;
+        *sigma = device * (1.0 / side.diode.gate_area() + 1.0 / side.feedback.gate_area()).sqrt();
+    }
+    let hysteresis = sides[0].hypot(sides[1]);
+    let logarithm = hysteresis / slope_voltage(facts, design.comparator_input, &TT)?;
+
+    // LEAST RATIOS
+    // The nominal ln(alpha1 alpha2) is 2 ln(alpha), hence the halves.
+    let positive = (HYSTERESIS_SIGMAS * logarithm / 2.0).exp();
+    let cold = 2.0 * slope_voltage(facts, design.comparator_input, &SS_COLD)?;
+    let floor = ((HYSTERESIS_FLOOR + HYSTERESIS_SIGMAS * hysteresis) / cold).exp();
+    let drawn = (latch[0].ratio() * latch[1].ratio()).sqrt();
+    Ok(FeedbackRatio { sides, hysteresis, logarithm, positive, floor, drawn })
 }
 
 /// The sizing report, and the rules it breaks, each naming its device.
@@ -574,6 +663,46 @@ pub fn size(design: &Design, facts: &Facts) -> Result<Sizing, String> {
     }
     writeln!(out, "gate area of {} devices = {:.0} um2", devices.len(), devices.values().sum::<f64>()).unwrap();
 
+    // COMPARATOR FEEDBACK RATIO
+    if let Some(latch) = &design.latch {
+        let ratio = feedback_ratio(design, facts, latch)?;
+        writeln!(out, "\n# comparator feedback ratio").unwrap();
+        for (side, sigma) in latch.iter().zip(ratio.sides) {
+            writeln!(
+                out,
+                "{:<24} {:>5.1} um2 against {:<24} {:>5.1} um2  alpha {:.3}  sigma {:.3} mV",
+                side.diode.name,
+                side.diode.gate_area(),
+                side.feedback.name,
+                side.feedback.gate_area(),
+                side.ratio(),
+                sigma * 1e3
+            )
+            .unwrap();
+        }
+        let n = facts.slope(design.comparator_input, &TT)?;
+        let sigmas = HYSTERESIS_SIGMAS;
+        writeln!(out, "sigma of the hysteresis = {:.3} mV", ratio.hysteresis * 1e3).unwrap();
+        writeln!(out, "sigma of ln(alpha1 alpha2) = {:.4}, over n UT with n = {n:.3} at tt", ratio.logarithm).unwrap();
+        writeln!(out, "least alpha for a positive ln(alpha1 alpha2) at {sigmas} sigma = {:.3}", ratio.positive).unwrap();
+        writeln!(out, "least alpha for {:.1} mV at ss_cold at {sigmas} sigma = {:.3}", HYSTERESIS_FLOOR * 1e3, ratio.floor).unwrap();
+        writeln!(out, "drawn alpha = {:.3}", ratio.drawn).unwrap();
+        for corner in [TT, SS_COLD, FF_HOT] {
+            let n = facts.slope(design.comparator_input, &corner)?;
+            let by_hand = hysteresis(design, facts, &corner, ratio.drawn)?;
+            writeln!(out, "hysteresis at {:<8} n = {n:.3}  2 n UT ln(alpha) = {:.2} mV", corner.name, by_hand * 1e3).unwrap();
+        }
+        let (least, rule) = ratio.binding();
+        if ratio.drawn < least {
+            let devices: Vec<String> = latch.iter().map(|side| format!("{} over {}", side.feedback.name, side.diode.name)).collect();
+            broken.push(format!(
+                "feedback ratio {:.3} of {} is under the least {least:.3}, set by {rule}",
+                ratio.drawn,
+                devices.join(" and ")
+            ));
+        }
+    }
+
     // LEAKAGE ON HIGH-IMPEDANCE NODES
     writeln!(out, "\n# leakage at ff_hot").unwrap();
     for node in &design.nodes {
@@ -699,7 +828,14 @@ pub fn slicer(facts: &Facts, capacitance: f64, tau: f64) -> Result<Design, Strin
     ];
 
     // PAIRS AND THEIR SHARES OF THE PLAN'S SIGMA BUDGET
-    let pair = |stage, first: &Device, second: &Device, share| Pair { stage, first: first.clone(), second: second.clone(), share, current: None };
+    let pair = |stage, first: &Device, second: &Device, share| Pair {
+        stage,
+        first: first.clone(),
+        second: second.clone(),
+        share,
+        current: None,
+        fraction: 1.0,
+    };
     let path = 0.85e-3 / 5f64.sqrt();
     let pairs = vec![
         ("filter_input".to_string(), pair(Stage::Filter, &input_in, &input_ref, 0.5e-3)),
@@ -738,6 +874,7 @@ pub fn slicer(facts: &Facts, capacitance: f64, tau: f64) -> Result<Design, Strin
         pairs,
         nodes: vec![reference],
         replica: vec![],
+        latch: None,
     })
 }
 
@@ -866,6 +1003,7 @@ pub fn pmos_pair(facts: &Facts, capacitance: f64) -> Result<Design, String> {
         second: second.clone(),
         share,
         current: Some(output),
+        fraction: 1.0,
     };
     let pairs = named(vec![
         ("input", pair(&input_in, &input_ref, INPUT_SHARE)),
@@ -899,6 +1037,7 @@ pub fn pmos_pair(facts: &Facts, capacitance: f64) -> Result<Design, String> {
         pairs,
         nodes: vec![reference],
         replica: vec![],
+        latch: None,
     })
 }
 
@@ -992,6 +1131,7 @@ pub fn complementary(facts: &Facts, capacitance: f64, tracking: bool) -> Result<
         second: second.clone(),
         share,
         current: Some(current),
+        fraction: 1.0,
     };
     let pairs = named(vec![
         ("pmos_input", pair(&pmos_in, &pmos_ref, input, pmos_side / division)),
@@ -1024,6 +1164,7 @@ pub fn complementary(facts: &Facts, capacitance: f64, tracking: bool) -> Result<
             pairs,
             nodes: vec![reference],
             replica: vec![],
+            latch: None,
         });
     }
 
@@ -1044,16 +1185,14 @@ pub fn complementary(facts: &Facts, capacitance: f64, tracking: bool) -> Result<
     let divided_partner = junction("divided_B drain", &divided_replica);
     let standing_partner = junction("standing_B drain", &standing_replica);
     let cascode_partner = junction("cascode_replica_A drain", &cascode_replica);
-    let leaks = vec![
+    let mut leaks = vec![
         pmos_gate,
         partnered(nmos_gate, &loop_gate),
         partnered(divided_drain, &divided_partner),
         partnered(standing_drain, &standing_partner),
         partnered(cascode_drain, &cascode_partner),
     ];
-    let reference = Node { name: "REF".into(), current: None, leaks };
-
-    Ok(Design {
+    let mut design = Design {
         name: "slicer, candidate tracking_replica".into(),
         capacitance,
         gm: pmos_gm + nmos_gm,
@@ -1063,9 +1202,138 @@ pub fn complementary(facts: &Facts, capacitance: f64, tracking: bool) -> Result<
         branches,
         mirrors,
         pairs,
-        nodes: vec![reference],
+        nodes: vec![],
         replica: vec![loop_gate, divided_partner, standing_partner, cascode_partner],
-    })
+        latch: None,
+    };
+
+    // COMPARATOR AND REF
+    leaks.extend(add_comparator(&mut design));
+    design.nodes.push(Node { name: "REF".into(), current: None, leaks });
+    Ok(design)
+}
+
+// COMPARATOR
+/// IBC of the slicer's benches.
+pub const SLICER_COMPARATOR_BIAS: f64 = 1.0e-9;
+
+/// The comparator's offset budget from the plan, in volts, for its input pairs and its load.
+pub const COMPARATOR_INPUT_SHARE: f64 = 0.8e-3;
+pub const COMPARATOR_LOAD_SHARE: f64 = 0.7e-3;
+
+/// Adds the comparator of cells/comparator.rs to a design and returns its leaks on REF, whose
+/// partners it puts on R.
+///
+/// We weigh each pair against a comparator of one input pair, where a threshold difference moves
+/// the trip point by n_input / n_device times itself. At mid-range the pmos and nmos paths each
+/// carry half of the signal current. A threshold difference in either input pair, or in a high
+/// mirror, which carries the nmos path alone, therefore moves the trip point by about half as
+/// much. The low mirrors carry the sum of both paths and keep the whole weight. A latch side's
+/// diode-to-feedback mismatch moves one trip point by itself, and so the midpoint by half of it.
+fn add_comparator(design: &mut Design) -> Vec<Leak> {
+    use MosType::{Nmos, Pmos};
+
+    // DEVICES
+    let bias = drawn("comparator_bias_A", Pmos, 0.6, 10.0, 2);
+    let pmos_tail = drawn("comparator_bias_B", Pmos, 1.2, 10.0, 4);
+    let nmos_bias = drawn("comparator_bias_C", Pmos, 0.6, 10.0, 2);
+    let partner_tail = drawn("comparator_partner_bias_A", Pmos, 0.6, 10.0, 2);
+    let limit = drawn("comparator_limit_A", Pmos, 14.4, 10.0, 48);
+    let nmos_diode = drawn("comparator_nmos_diode_A", Nmos, 0.6, 400.0, 2);
+    let nmos_partner_tail = drawn("comparator_nmos_diode_B", Nmos, 0.6, 400.0, 2);
+    let nmos_tail = drawn("comparator_nmos_bias_A", Nmos, 0.6, 200.0, 2);
+    let second_load = drawn("comparator_nmos_bias_B", Nmos, 0.6, 200.0, 2);
+    let pmos_in = drawn("comparator_pmos_pair_A", Pmos, 1.2, 12.0, 4);
+    let pmos_ref = drawn("comparator_pmos_pair_B", Pmos, 1.2, 12.0, 4);
+    let pmos_partner = drawn("comparator_pmos_partner_A", Pmos, 1.2, 12.0, 4);
+    let nmos_in = drawn("comparator_nmos_pair_A", Nmos, 0.6, 40.0, 2);
+    let nmos_ref = drawn("comparator_nmos_pair_B", Nmos, 0.6, 40.0, 2);
+    let nmos_partner = drawn("comparator_nmos_partner_A", Nmos, 0.6, 40.0, 2);
+    let high_in_diode = drawn("comparator_high_in_A", Pmos, 2.0, 10.0, 2);
+    let high_in_copy = drawn("comparator_high_in_B", Pmos, 2.0, 10.0, 2);
+    let high_ref_diode = drawn("comparator_high_ref_A", Pmos, 2.0, 10.0, 2);
+    let high_ref_copy = drawn("comparator_high_ref_B", Pmos, 2.0, 10.0, 2);
+    let low_in_diode = drawn("comparator_low_in_A", Nmos, 0.6, 100.0, 2);
+    let low_in_copy = drawn("comparator_low_in_B", Nmos, 1.2, 100.0, 4);
+    let low_ref_diode = drawn("comparator_low_ref_A", Nmos, 0.6, 100.0, 2);
+    let low_ref_copy = drawn("comparator_low_ref_B", Nmos, 1.2, 100.0, 4);
+    let plus = LatchSide { diode: drawn("comparator_latch_A", Pmos, 0.6, 12.0, 2), feedback: drawn("comparator_feedback_A", Pmos, 0.6, 10.0, 2) };
+    let minus = LatchSide { diode: drawn("comparator_latch_B", Pmos, 0.6, 12.0, 2), feedback: drawn("comparator_feedback_B", Pmos, 0.6, 10.0, 2) };
+
+    // CURRENTS AT MID-RANGE
+    let ratio = |diode: &Device, copy: &Device| copy.squares() / diode.squares();
+    let nmos_diode_current = SLICER_COMPARATOR_BIAS * ratio(&bias, &nmos_bias);
+    let pmos_side = SLICER_COMPARATOR_BIAS * ratio(&bias, &pmos_tail) / 2.0;
+    let nmos_side = nmos_diode_current * ratio(&nmos_diode, &nmos_tail) / 2.0;
+    let sum = pmos_side + nmos_side * ratio(&high_in_diode, &high_in_copy);
+    let latch_current = sum * ratio(&low_in_diode, &low_in_copy);
+    let latch_diode_current = latch_current / (1.0 + plus.ratio());
+    design.branches.extend([
+        Branch { name: "IBC, comparator bias".into(), current: SLICER_COMPARATOR_BIAS },
+        Branch { name: "comparator pmos tail".into(), current: 2.0 * pmos_side },
+        Branch { name: "comparator nmos bias diode".into(), current: nmos_diode_current },
+        Branch { name: "comparator nmos tail".into(), current: 2.0 * nmos_side },
+        Branch { name: "comparator pmos partner tail".into(), current: SLICER_COMPARATOR_BIAS * ratio(&bias, &partner_tail) },
+        Branch { name: "comparator nmos partner tail".into(), current: nmos_diode_current * ratio(&nmos_diode, &nmos_partner_tail) },
+        Branch { name: "comparator second-stage load".into(), current: nmos_diode_current * ratio(&nmos_diode, &second_load) },
+        Branch { name: "comparator pull-up limit".into(), current: SLICER_COMPARATOR_BIAS * ratio(&bias, &limit) },
+        Branch { name: "comparator sums LIN and LREF, each".into(), current: sum },
+        Branch { name: "comparator latch PLUS and MINUS, each".into(), current: latch_current },
+    ]);
+
+    // MIRRORS BY ROLE
+    let twin = |name: &str| MirrorRole::SignalTwin { twin: name.into() };
+    let mirror = |role, diode: &Device, copy: &Device, current| Mirror { role, diode: diode.clone(), copy: copy.clone(), current };
+    design.mirrors.extend(named(vec![
+        ("comparator_tail", mirror(MirrorRole::Bias, &bias, &pmos_tail, SLICER_COMPARATOR_BIAS)),
+        ("comparator_nmos_bias", mirror(MirrorRole::Bias, &bias, &nmos_bias, SLICER_COMPARATOR_BIAS)),
+        ("comparator_partner", mirror(MirrorRole::Bias, &bias, &partner_tail, SLICER_COMPARATOR_BIAS)),
+        ("comparator_limit", mirror(MirrorRole::Bias, &bias, &limit, SLICER_COMPARATOR_BIAS)),
+        ("comparator_nmos_tail", mirror(MirrorRole::Bias, &nmos_diode, &nmos_tail, nmos_diode_current)),
+        ("comparator_nmos_partner", mirror(MirrorRole::Bias, &nmos_diode, &nmos_partner_tail, nmos_diode_current)),
+        ("comparator_second_load", mirror(MirrorRole::Bias, &nmos_diode, &second_load, nmos_diode_current)),
+        ("comparator_high_in", mirror(twin("comparator_high_ref"), &high_in_diode, &high_in_copy, nmos_side)),
+        ("comparator_high_ref", mirror(twin("comparator_high_in"), &high_ref_diode, &high_ref_copy, nmos_side)),
+        ("comparator_low_in", mirror(twin("comparator_low_ref"), &low_in_diode, &low_in_copy, sum)),
+        ("comparator_low_ref", mirror(twin("comparator_low_in"), &low_ref_diode, &low_ref_copy, sum)),
+        ("comparator_latch_plus", mirror(twin("comparator_latch_minus"), &plus.diode, &plus.feedback, latch_diode_current)),
+        ("comparator_latch_minus", mirror(twin("comparator_latch_plus"), &minus.diode, &minus.feedback, latch_diode_current)),
+    ]));
+
+    // PAIRS AND THEIR SHARES OF THE PLAN'S SIGMA BUDGET
+    let input = COMPARATOR_INPUT_SHARE / 2f64.sqrt();
+    let load = COMPARATOR_LOAD_SHARE / 6f64.sqrt();
+    let (one_path, both_paths, one_trip_point) = (0.5, 1.0, 0.5);
+    let pair = |first: &Device, second: &Device, share, fraction| Pair {
+        stage: Stage::Comparator,
+        first: first.clone(),
+        second: second.clone(),
+        share,
+        current: None,
+        fraction,
+    };
+    design.pairs.extend(named(vec![
+        ("comparator_pmos_input", pair(&pmos_in, &pmos_ref, input, one_path)),
+        ("comparator_nmos_input", pair(&nmos_in, &nmos_ref, input, one_path)),
+        ("comparator_high_in", pair(&high_in_diode, &high_in_copy, load, one_path)),
+        ("comparator_high_ref", pair(&high_ref_diode, &high_ref_copy, load, one_path)),
+        ("comparator_low_in", pair(&low_in_diode, &low_in_copy, load, both_paths)),
+        ("comparator_low_ref", pair(&low_ref_diode, &low_ref_copy, load, both_paths)),
+        ("comparator_latch_plus", pair(&plus.diode, &plus.feedback, load, one_trip_point)),
+        ("comparator_latch_minus", pair(&minus.diode, &minus.feedback, load, one_trip_point)),
+    ]));
+    design.latch = Some([plus, minus]);
+
+    // REF GATES AND THEIR PARTNERS ON R
+    // Each partner copies its REF device and that device's current, so its gate sits at the same bias.
+    let pmos_partner_gate = gate("comparator_pmos_partner_A gate", &pmos_partner, PMOS_PAIR_GATE);
+    let nmos_partner_gate = gate("comparator_nmos_partner_A gate", &nmos_partner, NMOS_PAIR_GATE);
+    let leaks = vec![
+        partnered(gate("comparator_pmos_pair_B gate", &pmos_ref, PMOS_PAIR_GATE), &pmos_partner_gate),
+        partnered(gate("comparator_nmos_pair_B gate", &nmos_ref, NMOS_PAIR_GATE), &nmos_partner_gate),
+    ];
+    design.replica.extend([pmos_partner_gate, nmos_partner_gate]);
+    leaks
 }
 
 #[cfg(test)]
@@ -1077,10 +1345,16 @@ mod tests {
 
     /// Facts with one leakage per square everywhere, n = 1.4 and the kit's mismatch.
     fn facts(leak: f64) -> Facts {
+        facts_with_cold_slope(leak, 1.4)
+    }
+
+    /// The same, with n at ss -40 C set apart.
+    fn facts_with_cold_slope(leak: f64, cold: f64) -> Facts {
         let mut text = String::new();
         for kind in ["nmos", "pmos"] {
             for condition in CONDITIONS {
-                writeln!(text, "slope_n.{kind}.{condition}.below = 1.4").unwrap();
+                let n = if condition == "ss_m40" { cold } else { 1.4 };
+                writeln!(text, "slope_n.{kind}.{condition}.below = {n}").unwrap();
                 for width in GRID_WIDTHS {
                     for length in GRID_LENGTHS {
                         writeln!(text, "leak_a_per_sq.{kind}.{condition}.w{}_l{} = {leak:e}", grid_name(width), grid_name(length)).unwrap();
@@ -1108,6 +1382,7 @@ mod tests {
             pairs: vec![],
             nodes: vec![],
             replica: vec![],
+            latch: None,
         }
     }
 
@@ -1249,7 +1524,7 @@ mod tests {
 
     fn pair(name: &str, area: f64, share: f64) -> (String, Pair) {
         let device = Device::new(name, Pmos, area, 1.0, 1);
-        (name.to_string(), Pair { stage: Stage::Filter, first: device.clone(), second: device, share, current: None })
+        (name.to_string(), Pair { stage: Stage::Filter, first: device.clone(), second: device, share, current: None, fraction: 1.0 })
     }
 
     #[test]
@@ -1406,8 +1681,15 @@ mod tests {
             "pair upper_ref (upper_B, divided_A) has a sigma of 0.394 mV, over its 0.35 mV share".to_string(),
             format!("pair sink ({sink}) has a sigma of 1.545 mV, over its 0.35 mV share"),
             "pair standing (standing_A, standing_B) has a sigma of 1.426 mV, over its 0.35 mV share".to_string(),
+            "pair comparator_high_in (comparator_high_in_A, comparator_high_in_B) has a sigma of 0.364 mV, over its 0.29 mV share".to_string(),
+            "pair comparator_high_ref (comparator_high_ref_A, comparator_high_ref_B) has a sigma of 0.364 mV, over its 0.29 mV share".to_string(),
+            "pair comparator_low_in (comparator_low_in_A, comparator_low_in_B) has a sigma of 0.606 mV, over its 0.29 mV share".to_string(),
+            "pair comparator_low_ref (comparator_low_ref_A, comparator_low_ref_B) has a sigma of 0.606 mV, over its 0.29 mV share".to_string(),
+            "pair comparator_latch_plus (comparator_latch_A, comparator_feedback_A) has a sigma of 0.636 mV, over its 0.29 mV share".to_string(),
+            "pair comparator_latch_minus (comparator_latch_B, comparator_feedback_B) has a sigma of 0.636 mV, over its 0.29 mV share".to_string(),
         ];
         assert_eq!(sizing.broken, expected);
+        assert!(sizing.report.contains("drawn alpha = 1.200"), "{}", sizing.report);
     }
 
     fn twins(copy_fingers: u32, twin: &str) -> Vec<String> {
@@ -1534,5 +1816,118 @@ mod tests {
         assert_eq!(sizing.broken.len(), 1, "{:?}", sizing.broken);
         assert!(sizing.broken[0].starts_with("leakage on REF"), "{:?}", sizing.broken);
         assert!(sizing.broken[0].contains("the largest is MP5 drain"), "{:?}", sizing.broken);
+    }
+
+    #[test]
+    fn comparator_pair_weighs_its_fraction() {
+        let facts = facts(1e-9);
+        let design = empty();
+        let (_, mut half) = pair("half", 19.36, 1e-3);
+        half.stage = Stage::Comparator;
+        half.fraction = 0.5;
+        assert!((pair_weight(&design, &facts, &half).unwrap() - 0.5).abs() < 1e-12);
+        half.stage = Stage::Filter;
+        half.current = Some(1e-12);
+        assert!(pair_weight(&design, &facts, &half).unwrap_err().contains("both a current and a fraction"));
+    }
+
+    /// A latch of two equal sides with the given alpha. Each device has 4 um2 of gate and each
+    /// diode one square, so that alpha leaves the areas and the sigmas alone.
+    fn latch(alpha: f64) -> [LatchSide; 2] {
+        let side = |diode: &str, feedback: &str| LatchSide {
+            diode: Device::new(diode, Pmos, 2.0, 2.0, 1),
+            feedback: Device::new(feedback, Pmos, (4.0 * alpha).sqrt(), (4.0 / alpha).sqrt(), 1),
+        };
+        [side("MD1", "MF1"), side("MD2", "MF2")]
+    }
+
+    /// The latch's broken rules alone, since an n apart at ss_cold also moves tau.
+    fn latch_broken(facts: &Facts, alpha: f64) -> Vec<String> {
+        let mut design = empty();
+        design.latch = Some(latch(alpha));
+        broken_with(&design, facts).into_iter().filter(|line| line.starts_with("feedback ratio")).collect()
+    }
+
+    /// With A_vt = 2.2 mV um and 4 um2 a device, a side's sigma is 2.2 sqrt(1/4 + 1/4) = 1.556 mV
+    /// and the hysteresis sigma 2.2 mV. At tt n UT = 1.4 x 25.865 = 36.21 mV, so the sigma of
+    /// ln(alpha1 alpha2) is 0.06076 and the positive rule needs exp(1.5 x 0.06076) = 1.0954.
+    /// At ss_cold UT = 20.091 mV. With n = 1.4 the floor needs exp((2.5 + 6.6) / 56.26) = 1.1756,
+    /// with n = 4 exp((2.5 + 6.6) / 160.73) = 1.0582.
+    #[test]
+    fn least_feedback_ratios_by_hand() {
+        let ratio = feedback_ratio(&empty(), &facts(1e-9), &latch(1.2)).unwrap();
+        assert!((ratio.sides[0] - 1.5556e-3).abs() < 1e-7, "{ratio:?}");
+        assert!((ratio.hysteresis - 2.2e-3).abs() < 1e-9, "{ratio:?}");
+        assert!((ratio.logarithm - 0.06076).abs() < 1e-5, "{ratio:?}");
+        assert!((ratio.positive - 1.0954).abs() < 1e-4, "{ratio:?}");
+        assert!((ratio.floor - 1.1756).abs() < 1e-4, "{ratio:?}");
+        assert!((ratio.drawn - 1.2).abs() < 1e-12, "{ratio:?}");
+        let cold = feedback_ratio(&empty(), &facts_with_cold_slope(1e-9, 4.0), &latch(1.2)).unwrap();
+        assert!((cold.floor - 1.0582).abs() < 1e-4, "{cold:?}");
+    }
+
+    /// 2 n UT ln(alpha) for n = 1.4 and alpha = 1.2 is 2 x 1.4 x 25.865 mV x 0.18232 = 13.20 mV
+    /// at tt, with 20.091 mV 10.26 mV at ss_cold and with 30.862 mV 15.76 mV at ff_hot.
+    #[test]
+    fn hysteresis_by_hand() {
+        let facts = facts(1e-9);
+        assert!((hysteresis(&empty(), &facts, &TT, 1.2).unwrap() - 13.204e-3).abs() < 1e-6);
+        let mut design = empty();
+        design.latch = Some(latch(1.2));
+        let report = size(&design, &facts).unwrap().report;
+        assert!(report.contains("hysteresis at tt       n = 1.400  2 n UT ln(alpha) = 13.20 mV"), "{report}");
+        assert!(report.contains("hysteresis at ss_cold  n = 1.400  2 n UT ln(alpha) = 10.26 mV"), "{report}");
+        assert!(report.contains("hysteresis at ff_hot   n = 1.400  2 n UT ln(alpha) = 15.76 mV"), "{report}");
+    }
+
+    /// With n = 1.4 at ss_cold the floor binds, with n = 4 the positive rule does. Either way
+    /// a drawn ratio just under the greater least ratio breaks, and just over it does not.
+    #[test]
+    fn binding_least_ratio_in_either_order() {
+        for (cold, floor_binds) in [(1.4, true), (4.0, false)] {
+            let facts = facts_with_cold_slope(1e-9, cold);
+            let ratio = feedback_ratio(&empty(), &facts, &latch(1.2)).unwrap();
+            let (binding, rule) = ratio.binding();
+            assert_eq!(floor_binds, ratio.floor > ratio.positive, "{ratio:?}");
+            assert_eq!(binding, ratio.floor.max(ratio.positive));
+            assert_eq!(rule.contains("ss_cold"), floor_binds, "{rule}");
+            for least in [ratio.positive, ratio.floor] {
+                for alpha in [least * 0.999, least * 1.001] {
+                    let broken = latch_broken(&facts, alpha);
+                    if alpha < binding {
+                        assert_eq!(broken.len(), 1, "{broken:?}");
+                        assert!(broken[0].starts_with(&format!("feedback ratio {alpha:.3} of MF1 over MD1 and MF2 over MD2")), "{broken:?}");
+                        assert!(broken[0].ends_with(&format!("under the least {binding:.3}, set by {rule}")), "{broken:?}");
+                    } else {
+                        assert!(broken.is_empty(), "{broken:?}");
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn comparator_reference_gates_cancel_against_their_partners() {
+        let facts = committed_facts();
+        let mut design = complementary(&facts, SLICER_CAPACITANCE, true).unwrap();
+        let report = size(&design, &facts).unwrap().report;
+        for kind in ["pmos", "nmos"] {
+            let own = format!("comparator_{kind}_pair_B gate");
+            let line = report.lines().find(|line| line.contains(&own)).unwrap_or_else(|| panic!("{report}"));
+            assert!(line.ends_with(&format!("cancelled by comparator_{kind}_partner_A gate on R")), "{line}");
+        }
+
+        // PARTNER OF ANOTHER SIZE
+        for leak in &mut design.replica {
+            if let Leak::Gate { name, area, .. } = leak {
+                if name == "comparator_nmos_partner_A gate" {
+                    *area /= 2.0;
+                }
+            }
+        }
+        let broken = size(&design, &facts).unwrap().broken;
+        let refused = "leak comparator_nmos_pair_B gate on REF names comparator_nmos_partner_A gate on R, which differs";
+        assert!(broken.iter().any(|line| line == refused), "{broken:?}");
+        assert!(broken.iter().any(|line| line.starts_with("leakage on REF is 1.481 pA")), "{broken:?}");
     }
 }

@@ -1,0 +1,243 @@
+Slicer study, step 3: the comparator
+====================================
+
+The slicer's comparator compares IN with REF and drives OUT to either rail, with hysteresis from ratioed positive feedback after the temporal-frequency imager thesis, section 4.6.1. This note describes the comparator we built, gives its figures at tt, ss_cold and ff_hot, and ends with the options we dropped and the known limits.
+
+Every figure names the command that made it. The commands run from the project's root after ``make``. CS stands for ``python3 python/comparator_study.py``, which runs the trip bench benches/slicer/trip.sp on build/spice/comparator.spice. FS stands for ``python3 python/filter_study.py build/spice/slicer.spice --cell slicer --ibf 2e-9`` as in doc/filter_study.rst. Figures marked (scratch) come from study decks in a scratch folder that are not kept in the repository.
+
+The design
+----------
+
+cells/comparator.rs describes the comparator as matched groups. ``lassotile build comparator`` writes it alone, with ports IN, REF, R, OUT, IBC, VDD and VSS, for the trip bench. The slicer cell adds the same groups to the filter's, so the slicer has the ports of the plan's table: IN, REF, OUT, IBF, IBC, VDD and VSS. In the slicer R is the filter's replica node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices, W/L per finger in um, fingers
+     - Role
+   * - comparator_bias, comparator_partner_bias, comparator_limit
+     - pmos 0.3/10: the IBC diode (2), the pmos tail CTAIL (4), the copy into CBIAS (2), the partner's tail (2) and the pull-up limit (48)
+     - currents of 1, 2, 1, 1 and 24 nA at IBC = 1 nA
+   * - comparator_nmos_diode, comparator_nmos_bias
+     - nmos 0.3/400: the CBIAS diode and the nmos partner's tail (2 each). nmos 0.3/200: the nmos tail CNTAIL and the second stage's load (2 each)
+     - 1 nA, 1 nA, 2 nA and 2 nA
+   * - comparator_pmos_pair, comparator_nmos_pair
+     - pmos 0.3/12, four fingers a side, and nmos 0.3/40, two fingers a side
+     - input pairs, IN positive and REF negative, each 1 nA a side
+   * - comparator_pmos_partner, comparator_nmos_partner
+     - copies of the REF devices with their gates on R and tails of their own
+     - leak into R what the REF devices leak into REF
+   * - comparator_high_in, comparator_high_ref, comparator_high_replica
+     - pmos 1/10 diodes on the nmos pair's drains and copies of two fingers
+     - carry the nmos pair's currents into the sums LIN and LREF
+   * - comparator_low_in, comparator_low_ref, comparator_low_replica
+     - nmos 0.3/100 diodes of two fingers on LIN and LREF, copies of four into the latch, and a 0.3/200 diode for the pmos partner
+     - twice each sum into MINUS and PLUS
+   * - comparator_latch, comparator_feedback
+     - pmos 0.3/12 diodes on PLUS and MINUS, and pmos 0.3/10 cross-coupled feedback devices, two fingers each
+     - the ratioed latch, alpha = 12/10 = 1.2
+   * - comparator_second
+     - pmos 0.3/4, two fingers, gate MINUS
+     - second stage onto GAIN against its 2 nA load
+   * - comparator_pull_up, comparator_pull_down_top, _middle, _bottom
+     - pmos 0.3/0.5 under the limit, and three nmos 0.3/0.5 in series, two fingers each
+     - the output inverter into OUT
+
+In normal operation both pairs compare IN with REF. Each pair device drains onto a diode, so no input device sees a node whose voltage follows the latch. The pmos pair's REF branch and a copy of the nmos pair's IN branch meet in LREF, which grows with IN, and the other two branches meet in LIN. Copies of twice LREF and LIN sink current from PLUS and MINUS, where the latch diodes and the feedback devices source it. OUT is high when IN is above REF.
+
+- The latch trips where the current into one node reaches alpha times the other's, T10 over T3 in the thesis's figure 4.17. In weak inversion each trip point lies n UT ln(alpha) from REF, so the hysteresis is 2 n UT ln(alpha) (section "Hysteresis").
+- alpha is a ratio of lengths, 12 um over 10 um, with two fingers a device. A ratio of finger counts near 1.1 needs 20 to 24 fingers a device, which made the diodes so wide that at ff_hot they sat at a Vsg of about 0.13 V and lost most of the hysteresis (section "Options").
+- The second stage turns MINUS into a rail-to-rail GAIN. The inverter's pull-up is limited to 24 nA, which sets the rising edge into 50 fF, and three short nmos in series keep both the off current and the gate tunnelling from GAIN to a few nanoamperes at ff_hot.
+- Every pmos device on a picoampere or nanoampere node and every nmos mirror keeps the plan's mirror rules, which ``lassotile size slicer`` checks (section "Sizing").
+
+``lassotile build comparator`` reports 78 devices with dummies and 2376 um2 of gate area. The slicer now has 169 devices and 6995 um2 of gate area.
+
+The trip bench
+--------------
+
+benches/slicer/trip.sp holds REF with a source and ties R to IN, as the filter's replica loop holds R at IN's DC level. OUT is loaded with 50 fF and 1 nA is drawn from IBC.
+
+- A slow triangle of IN, 15 mV either side of REF at 1 mV per ms, gives the rising and falling trip points. The deck prints trip_mv, their midpoint minus REF, and hyst_mv, their difference.
+- A 20 mV, 10 kHz sine about REF then gives t_rise_us and t_fall_us, the 10% to 90% times of OUT on the second edges, and t_switch_us, the greater. delay_us runs from IN crossing REF upward to OUT crossing half the supply. idd_na is the supply current over the last two cycles, IBC included.
+- The deck sets gear integration and tighter charge and truncation tolerances, without which some mismatch samples stopped on an output edge with a time step too small. It also sets ngspice's transient fallback to 200 ms, because the default 10 us left the bias nodes of a sample at ss_cold far from their level and gave it reversed trip points.
+
+Figures at three corners
+------------------------
+
+CS corners runs the bench at each corner's own supply with REF at 0.3, 0.4, 0.8 and 0.9 V, and again at 1.2 V for the current budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - hyst_mv at 0.3 V to 0.9 V
+     - 10.87 to 10.99
+     - 8.52 to 9.10
+     - 12.48 to 12.58
+   * - trip_mv
+     - -0.01
+     - -0.02 to 0.00
+     - -0.19 to -0.18
+   * - t_rise_us and t_fall_us
+     - 1.86 and 0.27 to 0.29
+     - 1.48 to 1.49 and 0.14 to 0.38
+     - 4.20 to 4.21 and 0.72 to 0.73
+   * - delay_us
+     - 42.9 to 45.0
+     - 37.9 to 54.0
+     - 45.9 to 46.0
+   * - idd_na at the corner's supply
+     - 20.0 to 21.2
+     - 12.0 to 18.7
+     - 29.2 to 29.4
+   * - idd_na at 1.2 V, REF 0.4 and 0.8 V
+     - 21.0 and 21.2
+     - 19.3 and 18.2
+     - 27.5 and 27.7
+
+t_switch_us is at most 4.21 us, within 5 us at every point. At 1.2 V the comparator draws 21 nA at tt and 19 nA at ss_cold, within the plan's 25 nA, and 27.5 nA to 27.7 nA at ff_hot, over it. CS corners therefore lists the ff_hot figures as a miss under lassotile:comparator:current on signoff/pending. An operating point of each state at ff_hot with 1.2 V (scratch) gives the split: with GAIN high the three nmos gates of the inverter pass 3.0 nA of gate current, and with GAIN low the three in series pass 2.4 nA of off current. Both are absent at tt.
+
+delay_us is not a row, but the pulses bench will depend on it. The latch takes about 40 us to flip after a 20 mV, 10 kHz sine passes its trip point. At ss_cold with REF at 0.8 V and 0.9 V only the nmos pair works, the latch carries half its current, and the delay reaches 54 us, longer than half a period. OUT still makes one rising and one falling edge in each cycle.
+
+Hysteresis
+----------
+
+By hand, from the thesis's trip-point equations in weak inversion, the hysteresis is 2 n UT ln(alpha). CS hand takes alpha = 1.2 from the netlist and n as the mean of the pmos and the nmos figure at tt of the devices bench, 1.2585 and 1.2251. With UT = 25.86 mV at 27 C that is 11.71 mV. The bench gives 10.87 mV at REF 0.4 V, 0.93 times the hand value, with the rising trip point 5.43 mV above REF and the falling one 5.45 mV below. The command fails outside 0.7 to 1.3 times the hand value or on trip points that do not straddle REF.
+
+The same law with n of the pmos pair gives 11.87, 9.10 and 14.34 mV at tt, ss_cold and ff_hot (``lassotile size slicer``), where the bench gives 10.87, 8.54 and 12.48 mV. The hysteresis follows n UT as R23 expects, 0.79 and 1.15 times its value at tt.
+
+CS floor runs the triangle for 40 fixed seeds at each corner with the kit's mismatch models, REF at 0.4 V, and fails any sample under 2.5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hyst_mv mean and sigma
+     - least, seed
+     - greatest, seed
+     - trip_mv mean and sigma
+   * - tt
+     - 10.37 and 1.45
+     - 6.08, 25
+     - 13.24, 24
+     - 0.16 and 1.05
+   * - ss_cold
+     - 8.04 and 1.44
+     - 3.79, 25
+     - 10.87, 24
+     - 0.20 and 1.03
+   * - ff_hot
+     - 11.99 and 1.48
+     - 7.72, 25
+     - 14.79, 24
+     - 0.03 and 1.12
+
+All 120 samples keep at least 2.5 mV. The sizing code predicts a hysteresis sigma of 1.80 mV from the latch's areas, and the samples give 1.44 mV to 1.48 mV. python/tests/test_comparator_study.py checks the floor just under and at 2.5 mV, finds the least and greatest of unequal values whether first or last, and fails a missing, empty or garbled results file.
+
+The plan asks for about 4 mV at tt, and we chose about 11 mV. With 4 mV at tt the hysteresis is 3.1 mV at ss_cold, and a floor of 2.5 mV at 3 sigma then needs a sigma of 0.2 mV. The latch devices would need about 590 um2 each (``lassotile size slicer``), and their gate capacitance would slow the latch far past half a 10 kHz period. With latch devices of 6 um2 and 7.2 um2 the sizing code asks alpha of at least 1.171 for the floor at ss_cold and 1.086 for ln(alpha1 alpha2) to stay positive at 3 sigma, and we drew 1.2. The price is in the slicing budget. Half the hysteresis at ff_hot is 6.2 mV where the plan counts 2.35 mV. At 200 Hz the sawtooth's IN - REF peaks at 17.6 mV for tau = 3.68 ms, the least tau at ff_hot (scratch), which leaves 5.4 mV for the offset's 6 mV budget.
+
+Offset
+------
+
+The trip offset over 40 samples at tt has a mean of 0.16 mV and a sigma of 1.05 mV (CS floor). The sizing code predicts a comparator sigma of 1.52 mV against the plan's 1.1 mV. It weighs each input pair and each high mirror at one half, because at mid-range each path carries half the signal current, each latch side at one half, and the low mirrors in full. The measured sigma is 0.69 times the prediction. The sizing code refuses six load pairs against shares of 0.29 mV, which stands on signoff/pending.
+
+REF leakage
+-----------
+
+The comparator puts two gates on REF, those of comparator_pmos_pair_B and comparator_nmos_pair_B. Each has a partner of the same size on R with a tail of its own at the same current, so that the replica takes from REF what the partner leaks into R. FS leakage, with and without --net r, gives at ff_hot in pA into the node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal
+     - 0.4 V
+     - 0.8 V
+   * - comparator pmos pair, REF gate
+     - 0.364
+     - -1.192
+   * - its partner on R
+     - 0.307
+     - -1.263
+   * - comparator nmos pair, REF gate
+     - 0.392
+     - -1.498
+   * - its partner on R
+     - 0.159
+     - -1.666
+   * - signed sum on REF, all terminals
+     - 14.503
+     - -0.596
+   * - signed sum on R, all terminals
+     - 13.272
+     - -1.506
+   * - net into REF, REF minus R
+     - 1.231
+     - 0.910
+
+The net leakage is 0.18 pA and 0.24 pA at tt, and at ff_hot 0.91 pA at 0.8 V, within 1.0 pA, and 1.23 pA at 0.4 V, over it. The comparator's share is 0.29 pA at 0.4 V and 0.24 pA at 0.8 V, and the filter's is 0.94 pA at 0.4 V as before. The partners do not match their twins exactly because R sits 22 mV above IN at ff_hot and 10 mV at tt, an offset of the replica loop, so each partner's source and drain sit some millivolts from its twin's. Doubling the loop's tails moved R to 28 mV below IN (scratch), so a fix belongs to the filter. The miss stands under lassotile:slicer:ref-leakage. The sizing code counts a partnered leak as zero and gives 0.48 pA on REF.
+
+By hand, gm_eff at ff_hot is 1.95 nS (doc/filter_study.rst), and the comparator's 0.29 pA moves REF by 0.15 mV. FS dc gives REF - IN of 0.92 mV at 0.4 V with the comparator and 0.74 mV without it, 0.18 mV apart.
+
+Input range
+-----------
+
+CS headroom sweeps IN = REF = R from 0.25 V to 0.92 V in 10 mV steps at ss_cold and at ff 85 C with 1.08 V and gives the least |Vds| of each tail and input device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss_cold, least Vds (UT) at IN
+     - ff 85 C with 1.08 V, least Vds (UT) at IN
+   * - pmos pair and partner
+     - 21.8 and 22.0 at 0.25 V
+     - 13.3 and 13.4 at 0.25 V
+   * - nmos pair and partner
+     - 5.3 at 0.92 V
+     - 4.9 at 0.92 V
+   * - pmos tails
+     - 0.0 at 0.92 V
+     - 1.1 at 0.92 V
+   * - nmos tails
+     - 2.2 and 2.0 at 0.25 V
+     - 7.1 at 0.25 V
+
+Every input device keeps at least 4 UT over the whole span. The pmos side keeps 4 UT on its tails and inputs from 0.25 V to 0.62 V at ss_cold and to 0.80 V at ff 85 C, and the nmos side from 0.31 V to 0.92 V and over the whole span. Every level has at least one full pair. As in the filter, a tail below 4 UT is the handover of a complementary pair, and it stands on signoff/pending as lassotile:comparator:tail-handover.
+
+The table also gives the figures of a single pair. A pmos pair alone stops at 0.62 V at ss_cold and an nmos pair alone starts at 0.31 V, so neither covers the slicer's span of 0.25 V to 0.92 V. The first nmos pair we drew, 0.3/20 with four fingers on pmos diodes of 0.3/20, left its inputs at 2.0 UT at 0.92 V at ss_cold and 1.9 UT at ff 85 C with 1.08 V. The longer nmos pair and the wider high diodes above raised that to 5.3 UT and 4.9 UT.
+
+The slicer with its comparator
+------------------------------
+
+- REF - IN over 68 levels from 0.25 V to 0.92 V is 0.20 mV to 0.69 mV at tt, 0.16 mV to 1.89 mV at ss_cold, 0.60 mV to 1.25 mV at ff_hot and 0.61 mV to 3.33 mV at ff 85 C with 1.08 V (FS dc). At ss_cold with IN at 0.90 V the operating point came only from the transient fallback, which FS counts as a failure, so 271 of the 272 points converged. The grid was run with IBF at 2.0 nA only.
+- The slicer draws 33.2 nA at tt and 0.4 V with both bias currents (FS dc), 16.1 nA of it the filter's.
+- The settle bench now loads OUT with 50 fF and draws 1 nA from IBC. It needed the same gear integration and tolerances as the trip bench. With those, the step from 0.8 V to 0.9 V at ss_cold still stopped with a time step too small at 25.8 ms on every option we tried, and driving IN through 1 kohm let it finish. ``signoff sim signoff/slicer.toml settle --schematic`` then gives 12.5 ms to 39.8 ms over the twelve points, the worst from 0.8 V to 0.9 V at ss_cold, where the filter alone gave 40.1 ms. The settle row's schematic item still holds.
+
+Options
+-------
+
+We tried three other arrangements before this one. Each figure is from a scratch run.
+
+- The filter's own pairs. Copies of the filter's pmos diodes U1 and U2 into the latch would put no new gate on REF. The filter's internal nodes are slow, though. Under a 20 mV, 10 kHz sine U1 and U2 swung only 6 mV and the latch never flipped.
+- Our own complementary pairs with the nmos pair's drains on the latch nodes. The comparator's REF gates then leaked 1.6 pA or 4.1 pA at ff_hot with REF at 0.4 V, depending on the latch's state, because the nmos REF device's drain followed it. No partner can follow that state.
+- A latch with alpha from finger counts, ten diode fingers and twelve feedback fingers of 0.3/6. It gave 11.6 mV at tt but 2.8 mV to 3.0 mV at ff_hot.
+
+Larger latch devices trade the hysteresis sigma against speed. With alpha = 1.113 the delay at tt was 40 us with latch devices of 6 um2, 48 us to 55 us with 24 um2, and with 48 um2 the comparator no longer followed the 10 kHz sine.
+
+Sizing
+------
+
+``lassotile size slicer`` now describes the comparator with the filter. It prints the comparator's bias currents, its mirrors at ff 85 C, its pairs with their shares, the feedback ratio and the hysteresis by hand at three corners. Every bias mirror keeps the 5x rule, the least the nmos tail and load at 7.47x. The high and low mirrors and the two latch sides are twins. The drawn alpha of 1.200 is over both least ratios.
+
+Known limits
+------------
+
+- The hysteresis is about 11 mV at tt against the plan's 4 mV (section "Hysteresis").
+- The supply current at ff_hot with 1.2 V is 27.5 nA to 27.7 nA against the plan's 25 nA.
+- The net leakage into REF at ff_hot with IN at 0.4 V is 1.23 pA against 1.0 pA.
+- The latch delay at 10 kHz is 38 us to 54 us. The pulses bench must show one edge of each sense in every cycle.
+- The comparator's gate area is 2376 um2, and the slicer's 6995 um2, against the plan's 1700 um2 for devices beside the MIM.

@@ -2,7 +2,7 @@
 
 lassotile is a layout generator for matched analog structures on the IHP SG13G2 open process kit. One typed description of a cell gives its SPICE netlist, its GDS layout and its LEF abstract, so the schematic that LVS compares against is written apart from the layout by the same description. Its first user is a pixel slicer for a temporal-frequency imager, followed by a column flash converter.
 
-Release 0.1 holds the primitives. This tree has the ABBA differential pair and the interdigitated nmos current mirror at three sizes each, and the first two steps of the slicer study for release 0.2.
+Release 0.1 holds the primitives. This tree has the ABBA differential pair and the interdigitated nmos current mirror at three sizes each, and the first three steps of the slicer study for release 0.2.
 
 | Cell | Devices | Fingers of 2 um by 1 um | Pattern, bottom row first |
 |---|---|---|---|
@@ -55,17 +55,30 @@ The filter is built as the slicer cell in cells/slicer.rs. doc/filter_study.rst 
 
 | Part | Files | What it does |
 |---|---|---|
-| Slicer cell | cells/slicer.rs, crates/lassotile/src/block.rs | the filter as tiler-drawable groups with its capacitors, netlisted as one flat subcircuit with ports IN, REF, IBF, VDD and VSS |
+| Slicer cell | cells/slicer.rs, crates/lassotile/src/block.rs | the filter as tiler-drawable groups with its capacitors, netlisted as one flat subcircuit. Step 3 adds the comparator and the ports OUT and IBC |
 | Settle bench | benches/slicer/settle.sp, benches/slicer/settle_measure.inc, python/settle.py | REF's settling after a 100 mV step, against a final value from an operating point at the stepped IN. python/settle.py feeds a recorded trace to the same measure for its tests |
 | Filter study | python/filter_study.py, benches/slicer/study/ | REF - IN and supply current, the headroom sweep, the terminals on REF or R, tau, the settle bench, the mismatch offset and the tolerance check of a filter subcircuit, and the two rival filters |
 
 The chosen filter has complementary input pairs and a sink on REF whose replica node follows IN. It settles within 40.1 ms at every point of the settle row, which now holds on the schematic. tau lies between 3.7 ms and 10.9 ms at the three corners, REF - IN within 1.7 mV, and the net leakage on REF within 1.0 pA at ff_hot.
 
+## Slicer study, step 3
+
+The comparator is built in cells/comparator.rs and joins the filter in the slicer cell. doc/comparator_study.rst gives its design, its figures at three corners, the hysteresis floor over mismatch, its REF leakage, its input range and the options we dropped.
+
+| Part | Files | What it does |
+|---|---|---|
+| Comparator cell | cells/comparator.rs | complementary input pairs on diodes, their partners on R, a ratioed pmos latch, a second stage and a current-limited output inverter. `lassotile build comparator` writes it alone with ports IN, REF, R, OUT, IBC, VDD and VSS |
+| Trip bench | benches/slicer/trip.sp | the comparator with REF held by a source and OUT loaded with 50 fF. It prints the trip points' midpoint and difference from a slow triangle, and the switching time, delay and supply current under a 20 mV, 10 kHz sine |
+| Comparator study | python/comparator_study.py | the trip bench at every corner with the switching-time and current checks, the hysteresis floor over 40 mismatch samples at three corners, the hand calculation of the hysteresis, and the headroom sweep of the input pairs |
+| Sizing | crates/lassotile/src/sizing.rs | the comparator's bias currents, mirrors and pairs, and the feedback ratio against the floor and against a positive ln(alpha1 alpha2) at 3 sigma |
+
+The hysteresis is 10.9 mV at tt, 8.5 mV at ss_cold and 12.5 mV at ff_hot, and no mismatch sample falls under 2.5 mV. OUT switches within 4.21 us into 50 fF at the three corners. The comparator draws 21 nA at tt and 27.5 nA at ff_hot at 1.2 V, the latter over the plan's 25 nA and listed on signoff/pending with the net REF leakage of 1.23 pA at ff_hot and 0.4 V.
+
 ## Sign-off
 
 signoff/primitives.toml includes signoff/primitives.limits.toml, a copy of the shared lock made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root. The slicer and flash limits came along with it. `signoff run` compares the copies with the lock by itself.
 
-signoff/slicer.toml includes the slicer's limits with no layout yet. Only the settle bench exists, and its schematic item holds at three corners. Every other row, and the extracted items, stand on signoff/pending, so `make test` ends that run with SIGNOFF OPEN. The stretch rows, the slicer's views and planted faults and the filter's listed cases stand there under the project's own keys.
+signoff/slicer.toml includes the slicer's limits with no layout yet. Only the settle bench exists among the rows' benches. Every other row, and the extracted items, stand on signoff/pending, so `make test` ends that run with SIGNOFF OPEN. The stretch rows, the slicer's views and planted faults and the filter's listed cases stand there under the project's own keys.
 
 The lock sets no row for the primitives, so the project adds its own, each simulated by signoff on the extracted netlist.
 
@@ -101,9 +114,9 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
     cells/                              one cell per file
     benches/primitives/                 ngspice decks of the project's own rows
     benches/devices/                    the devices bench and the process facts file
-    benches/slicer/                     the slicer's stimulus include, settle bench and rival filters
+    benches/slicer/                     the slicer's stimulus include, settle and trip benches, and rival filters
     python/                             figure checks, the stimulus, and their tests
     tests/cases/, tests/fixtures/       test inputs we write, and saved tool output
-    doc/                                design notes, process facts, the filter study, the review table
+    doc/                                design notes, process facts, the filter and comparator studies, the review table
     signoff/                            configurations, locked limits, pending
     .ci/run                             CI
