@@ -6,7 +6,7 @@ This is the project's own table of review findings for the slicer. The first sec
 Findings of the plan's first two review rounds
 ----------------------------------------------
 
-Each row gives the failing case in our words, how much it would cost us if it went unseen, the fix or the reason for none, and the test or run that covers it with its state. A state is one of run and passing, run and failing, or not built yet with the step of the slicer study that builds it. Step 1 built the devices bench, the stimulus and the sizing code. Step 2 built the filter with its REF leakage table, its headroom table and the settle bench, and doc/filter_study.rst gives its figures. The comparator step follows it, then the benches of the remaining rows. Severity is high where a locked row fails silently, medium where a row would fail visibly, and low where only a figure or the CI time is at stake.
+Each row gives the failing case in our words, how much it would cost us if it went unseen, the fix or the reason for none, and the test or run that covers it with its state. A state is one of run and passing, run and failing, or not built yet with the step of the slicer study that builds it. Step 1 built the devices bench, the stimulus and the sizing code. Step 2 built the filter with its REF leakage table, its headroom table and the settle bench, and doc/filter_study.rst gives its figures. Step 3 built the comparator and joined it to the filter in the slicer cell, and doc/comparator_study.rst gives its figures. The benches of the remaining rows follow. Severity is high where a locked row fails silently, medium where a row would fail visibly, and low where only a figure or the CI time is at stake.
 
 Commands named below run from the project's root. ``lassotile size slicer`` prints the sizing of the slicer's starting point from the facts file, and refuses a design that breaks a rule.
 
@@ -31,7 +31,7 @@ Commands named below run from the project's root. ``lassotile size slicer`` prin
      - high
      - Every gate on REF is listed with its area and its bias at ff_hot, and the sum stays within 1.0 pA.
      - The devices bench measures gate current per um2 at the biases of REF's gates. The sizing code sums REF's list against 1.0 pA. REF - IN at ff_hot against the sum over gm_eff by hand.
-     - Run and passing for the built filter. The sizing code still gives 3.75 pA on REF in the plan's starting point (section "Sizing of the starting point"). In the built filter every gate and diffusion on REF has a partner on the replica node R, which follows IN. python/filter_study.py leakage lists both nodes at ff_hot, and what reaches REF, the signed sum on REF minus that on R, is 0.93 pA at 0.4 V and 0.72 pA at 0.8 V. Over gm_eff that is +0.48 mV and +0.37 mV by hand, against +0.74 mV and +0.52 mV of REF - IN (doc/filter_study.rst, section "REF leakage").
+     - Run, passing for the filter alone and failing for the slicer at ff_hot and 0.4 V. The sizing code still gives 3.75 pA on REF in the plan's starting point (section "Sizing of the starting point"). In the built filter every gate and diffusion on REF has a partner on the replica node R, which follows IN. python/filter_study.py leakage lists both nodes at ff_hot, and what reaches REF, the signed sum on REF minus that on R, is 0.93 pA at 0.4 V and 0.72 pA at 0.8 V. Over gm_eff that is +0.48 mV and +0.37 mV by hand, against +0.74 mV and +0.52 mV of REF - IN (doc/filter_study.rst, section "REF leakage"). With the comparator's two REF gates and their partners on R the net is 1.23 pA at 0.4 V, over the budget, and 0.91 pA at 0.8 V, which stands on signoff/pending (doc/comparator_study.rst, section "REF leakage").
    * - R3
      - Any bench at ff_hot. A mirror near its own Vgs = 0 current loses its ratio, and a pmos mirror of W/L near 1 pulls REF to VDD.
      - high

@@ -106,7 +106,7 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
 
 ## CI
 
-.ci/run installs numpy, pytest and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone with an empty HOME and the run held to 2 cores by taskset, a run of this tree took 1 min 20 s. Its `signoff run signoff/slicer.toml` spent 15 s in the spec check, which runs the settle bench's twelve points, and the devices bench's rerun in `make facts-check` takes about 5 s.
+.ci/run installs numpy, pytest and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone with an empty HOME and the run held to 2 cores by taskset, a run of this tree took 10 min 23 s. Its `signoff run signoff/slicer.toml` spent 30 s in the spec check, which runs the settle bench's twelve points, and the devices bench's rerun in `make facts-check` takes about 5 s. The comparator study takes most of the rest: 108 s for the sixteen points of `comparator_study.py corners` and 407 s for the 120 mismatch samples of `comparator_study.py floor`, each with two jobs.
 
 ## Repository
 
