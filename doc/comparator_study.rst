@@ -138,7 +138,7 @@ CS floor runs the triangle for 40 fixed seeds at each corner with the kit's mism
 
 All 120 samples keep at least 2.5 mV. The sizing code predicts a hysteresis sigma of 1.80 mV from the latch's areas, and the samples give 1.44 mV to 1.48 mV. python/tests/test_comparator_study.py checks the floor just under and at 2.5 mV, finds the least and greatest of unequal values whether first or last, and fails a missing, empty or garbled results file.
 
-The plan asks for about 4 mV at tt, and we chose about 11 mV. With 4 mV at tt the hysteresis is 3.1 mV at ss_cold, and a floor of 2.5 mV at 3 sigma then needs a sigma of 0.2 mV. The latch devices would need about 590 um2 each (``lassotile size slicer``), and their gate capacitance would slow the latch far past half a 10 kHz period. With latch devices of 6 um2 and 7.2 um2 the sizing code asks alpha of at least 1.171 for the floor at ss_cold and 1.086 for ln(alpha1 alpha2) to stay positive at 3 sigma, and we drew 1.2. The price is in the slicing budget. Half the hysteresis at ff_hot is 6.2 mV where the plan counts 2.35 mV. At 200 Hz the sawtooth's IN - REF peaks at 17.6 mV for tau = 3.68 ms, the least tau at ff_hot (scratch), which leaves 5.4 mV for the offset's 6 mV budget.
+The plan asks for about 4 mV at tt, and we chose about 11 mV. With 4 mV at tt the hysteresis is 3.1 mV at ss_cold, and a floor of 2.5 mV at 3 sigma then needs a sigma of 0.2 mV. The latch devices would need about 590 um2 each (``lassotile size slicer``), and their gate capacitance would slow the latch far past half a 10 kHz period. With latch devices of 6 um2 and 7.2 um2 the sizing code asks alpha of at least 1.171 for the floor at ss_cold and 1.086 for ln(alpha1 alpha2) to stay positive at 3 sigma, and we drew 1.2. The price is in the slicing budget. Half the hysteresis at ff_hot is 6.2 mV where the plan counts 2.35 mV. At 200 Hz the sawtooth's IN - REF peaks at 17.6 mV for tau = 3.68 ms, the least tau at ff_hot (scratch), which leaves 11.4 mV for the offset's 6 mV and a margin of 5.4 mV, where the plan kept 5.6 mV.
 
 Offset
 ------
