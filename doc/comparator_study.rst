@@ -58,7 +58,7 @@ The trip bench
 
 benches/slicer/trip.sp holds REF with a source and ties R to IN, as the filter's replica loop holds R at IN's DC level. OUT is loaded with 50 fF and 1 nA is drawn from IBC.
 
-- A slow triangle of IN, 15 mV either side of REF at 1 mV per ms, gives the rising and falling trip points. The deck prints trip_mv, their midpoint minus REF, and hyst_mv, their difference.
+- A slow triangle of IN, 15 mV either side of REF at 2 mV per ms, gives the rising and falling trip points. The latch's delay of about 40 us moves each trip point about 0.08 mV outward, so hyst_mv reads about 0.16 mV high. The deck prints trip_mv, their midpoint minus REF, and hyst_mv, their difference.
 - A 20 mV, 10 kHz sine about REF then gives t_rise_us and t_fall_us, the 10% to 90% times of OUT on the second edges, and t_switch_us, the greater. delay_us runs from IN crossing REF upward to OUT crossing half the supply. idd_na is the supply current over the last two cycles, IBC included.
 - The deck sets gear integration and tighter charge and truncation tolerances, without which some mismatch samples stopped on an output edge with a time step too small. It also sets ngspice's transient fallback to 200 ms, because the default 10 us left the bias nodes of a sample at ss_cold far from their level and gave it reversed trip points.
 

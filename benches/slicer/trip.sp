@@ -36,7 +36,7 @@ set num_threads=1
 optran 1 1 1 100u 200m 0
 
 * TRIP POINTS
-* 1 mV per ms, slow against the latch's delay of tens of microseconds
+* 2 mV per ms. A latch delay of 40 us moves each trip point 0.08 mV outward.
 tran 5u $&ramp_end 0 5u
 meas tran up find v(in) when v(out)=$&half rise=1
 meas tran down find v(in) when v(out)=$&half fall=1
