@@ -12,6 +12,8 @@ generator:
 	cargo build --release --locked
 
 # UNIT TESTS, SIGN-OFF, COMPARATOR STUDY, FIGURES AGAINST A SECOND SOURCE
+PULSES_HAND_RUN := build/signoff/slicer/spec/pulses/tt_freq_200_level_0.4_shape_0/run.log
+
 test: all
 	cargo test --release --locked
 	python3 -m pytest -q python/tests
@@ -19,6 +21,7 @@ test: all
 	$(MAKE) --no-print-directory facts-check
 	signoff run signoff/primitives.toml
 	signoff run signoff/slicer.toml
+	python3 python/pulses.py hand $(PULSES_HAND_RUN) --level 0.4 --shape 0
 	python3 python/comparator_study.py hand
 	python3 python/comparator_study.py headroom
 	python3 python/comparator_study.py corners --jobs 2

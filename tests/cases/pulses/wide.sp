@@ -1,0 +1,16 @@
+* edge counter case: a pulse just over the narrow limit
+* One cycle of clean.sp whose high pulse lasts 52 us from 1.25 ms, just over 5% of the period.
+VOUT out 0 pwl(0 0 0.249m 0 0.251m 1.2 0.749m 1.2 0.751m 0 1.249m 0 1.251m 1.2 1.301m 1.2 1.303m 0
++ 2.249m 0 2.251m 1.2 2.749m 1.2 2.751m 0 3.249m 0 3.251m 1.2 3.5m 1.2)
+.control
+set num_threads=1
+tran 1u 3.5m
+write pulses.raw v(out)
+set count_period = 1e-3
+set count_cycles = 1
+set count_after = 0.5e-3
+set count_threshold = 0.6
+echo "count plan: period $count_period cycles $count_cycles after $count_after threshold $count_threshold"
+.include ../../../benches/slicer/pulses_count.inc
+.endc
+.end
