@@ -55,13 +55,13 @@ Commands named below run from the project's root. ``lassotile size slicer`` prin
      - high
      - Hysteresis is mandatory, and a locked row runs the 200 Hz sine over 40 samples with fixed-seed trrandom noise. The tau floor it once set is now 2.2 ms (R22).
      - pulse_count_mismatch, and the no_hysteresis fault.
-     - Hysteresis built. The comparator's ratioed latch gives 10.9 mV at tt, 8.5 mV at ss_cold and 12.5 mV at ff_hot on its trip bench, and no sample of 40 at any corner keeps less than 3.8 mV (doc/comparator_study.rst). pulse_count_mismatch and the fault not built yet, with the pulses bench.
+     - pulse_count_mismatch run and passing on the schematic: all 80 samples at tt count every edge with 0.4 mV rms of noise at IN (doc/slicer_study.rst). The noise is a piecewise-linear source of fixed-seed gaussian steps rather than trrandom, for the CI time. The no_hysteresis fault is built and not caught by that row, since 51 faulted samples did not chatter. The hysteresis floor catches it instead, and lassotile:fault:no_hysteresis stays on signoff/pending.
    * - R7
      - pulses at 10 kHz with the square or the sawtooth. REF starts at IN(0), 14 mV away from the wave's mean, and the count opens before REF has moved.
      - high
      - The stimulus uses a = 36 mV, REF starts at the computed cycle mean by .ic, and the count opens after REF holds its periodic level (R17, C1).
      - python/stimulus.py computes the cycle means and its tests compare them with hand values. pulses at 10 kHz, square and sawtooth, with s(0) of both signs, at tt and ff_hot.
-     - Stimulus tests run and passing. pulses not built yet.
+     - Run and passing on the schematic. The rows pulse_count_square_low_start and pulse_count_sawtooth_high_start count every edge at 0.4 V and 0.8 V at tt and ff_hot, and the locked rows cover s(0) = +1 for the square and -1 for the sawtooth (doc/slicer_study.rst).
    * - R8
      - The geometry checker on mirror_m, a capacitor array or a ladder. It cannot tell the devices apart or reach a MIM plate.
      - medium
@@ -79,7 +79,7 @@ Commands named below run from the project's root. ``lassotile size slicer`` prin
      - medium
      - The study measures a time table of every bench on 2 cores, benches start REF at its mean, and each fault names one row.
      - ``signoff run`` of each configuration timed on 2 cores, with the table in the README.
-     - Run for the primitives and for the slicer's configuration with no bench yet. The time table not built yet, with the benches.
+     - Run. doc/slicer_study.rst, section "Time on 2 cores", gives each bench point's time and the README the whole run's. The benches start REF near its periodic level, count one cycle, and put the noise only in windows around the edges.
    * - R11
      - offset_dc at ff_hot. The simulator's default ABSTOL of 1 pA and GMIN of 1e-12 S each move REF by about 1 mV.
      - high
@@ -195,12 +195,12 @@ We use the plan's time constants at the three corners, 6.5 ms at tt, 5.6 ms at s
    * - C1
      - pulses, rows pulse_count and pulse_count_python, at 10 kHz
      - yes at 10 kHz, weaker at 1 kHz, example mechanism corrected
-     - not built, pulses bench
-     - slicer-review:c1-pulses-periodic-ref
+     - run, REF's drift over the counted cycle within 0.5 mV at every point of the locked rows
+     - none, the row is closed
    * - C2
      - input range, comparator and filter pairs, settle and pulses at 0.3 V and 0.9 V, flash taps
      - yes, and the gap is larger than filed
-     - run for the filter and the comparator, pulses at 0.3 V and 0.9 V not built
+     - run for the filter and the comparator, pulses at 0.3 V and 0.9 V run with four points at ss_cold giving no figure
      - slicer-review:c2-input-range-floor
    * - C3
      - settle, row settle
@@ -234,9 +234,9 @@ C1. The pulse count closes before REF reaches its level
 
 **Rule.** The pulses bench opens its counting window only after REF's cycle average has settled to within 1 mV of its periodic level, the level at which REF's net drift over one cycle is zero. The bench finds that level by a short search started from the computed mean, or else waits five time constants of the corner before counting. It prints the periodic level minus the computed mean, so that a shift shows even where the count passes.
 
-**State.** Not built. The pulses bench comes in a later step of the slicer study. The stimulus code of step 1 still computes the cycle mean, which becomes the search's first guess.
+**State.** Run and passing on the schematic. benches/slicer/pulses.sp starts REF at its operating point with IN held at the cycle mean, measures REF's drift over one cycle, and where it drifted by 0.5 mV or more holds REF twice at the level that a first-order step and then a secant give. It prints REF's cycle average and its drift over the counted cycle. The project row pulse_ref_drift holds that drift within 0.5 mV at all 54 points of the locked rows, and the worst is -0.33 mV at 200 Hz at ss_cold. REF's average at 200 Hz at tt lies 0.47 mV above the linear hand figure, the cycle mean plus the DC offset (doc/slicer_study.rst, section "REF's periodic level").
 
-**Pending key** ``slicer-review:c1-pulses-periodic-ref``. The pulses bench is not built, and its window must open at REF's periodic level, not one cycle after the computed mean.
+**Pending key** ``slicer-review:c1-pulses-periodic-ref``, removed once the pulses bench held REF's drift within 0.5 mV a cycle at three corners.
 
 C2. The input pairs are sized for a narrower range than IN's port
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -260,9 +260,9 @@ C2. The input pairs are sized for a narrower range than IN's port
 - The comparator's topology is chosen from that table before the comparator is sized, and so is the filter's pair. A complementary pair or a level shift may be needed.
 - Project tests run the pulses bench at DC levels 0.3 V and 0.9 V at all three corners. The square wave is among their shapes, since it holds IN at 0.251 V and 0.920 V for half of each cycle. Their time goes into the CI time table.
 
-**State.** Run for the filter. python/filter_study.py headroom sweeps IN from 0.25 V to 0.92 V at ss_cold and at ff 85 C with 1.08 V. The filter's complementary pairs keep 4 UT on every input device, and on at least one tail at every level (doc/filter_study.rst). python/comparator_study.py headroom does the same for the comparator, whose complementary pairs keep 4 UT on every input device over the span, with one full pair at every level. A pmos pair alone stops at 0.62 V at ss_cold and an nmos pair alone starts at 0.31 V (doc/comparator_study.rst, section "Input range"). The tests at 0.3 V and 0.9 V come with the pulses bench. The flash release checks its own taps.
+**State.** Run for the filter. python/filter_study.py headroom sweeps IN from 0.25 V to 0.92 V at ss_cold and at ff 85 C with 1.08 V. The filter's complementary pairs keep 4 UT on every input device, and on at least one tail at every level (doc/filter_study.rst). python/comparator_study.py headroom does the same for the comparator, whose complementary pairs keep 4 UT on every input device over the span, with one full pair at every level. A pmos pair alone stops at 0.62 V at ss_cold and an nmos pair alone starts at 0.31 V (doc/comparator_study.rst, section "Input range"). The pulse rows at 0.3 V and 0.9 V, pulse_count_range_200 and pulse_count_range_10k, count every edge at 20 of their 24 points. Four points at ss_cold give no figure because ngspice stops there (doc/slicer_study.rst, section "Numerics"). The flash release checks its own taps.
 
-**Pending key** ``slicer-review:c2-input-range-floor``. The pulse tests at 0.3 V and 0.9 V are not built.
+**Pending key** ``slicer-review:c2-input-range-floor``. Four points of the range rows at ss_cold give no figure.
 
 C3. A far too slow filter can pass the settling row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -304,7 +304,7 @@ C4. OUT has no stated load
 - The same bench fails if OUT does not come within 10 % of the supply of each rail in each half cycle.
 - The output stage, with a buffer if it needs one, is sized for that load, and its current source is stated against its off device's leakage at ff_hot.
 
-**State.** Run and passing for the comparator. The plan's port table now gives OUT a load of at most 50 fF, a gate in the pixel and its wire. benches/slicer/trip.sp loads OUT with 50 fF and measures t_switch_us, the 10% to 90% time of OUT under a 20 mV, 10 kHz sine, which needs OUT to pass both 10% and 90% of the supply. It is 1.86 us at tt, 1.49 us at ss_cold and 4.21 us at ff_hot (python/comparator_study.py corners). The settle bench loads OUT as well. The pulses and current benches will connect the same load. The pending row of this case is gone.
+**State.** Run and passing for the comparator. The plan's port table now gives OUT a load of at most 50 fF, a gate in the pixel and its wire. benches/slicer/trip.sp loads OUT with 50 fF and measures t_switch_us, the 10% to 90% time of OUT under a 20 mV, 10 kHz sine, which needs OUT to pass both 10% and 90% of the supply. It is 1.86 us at tt, 1.49 us at ss_cold and 4.21 us at ff_hot (python/comparator_study.py corners). The settle bench loads OUT as well, and so do the pulses and current benches. The row pulse_switch_10k holds the same time on the slicer's own 10 kHz edges within 5 us, with 4.43 us at most at ff_hot. The pending row of this case is gone.
 
 **Pending key** ``slicer-review:c4-out-load``, removed once the trip bench measured the switching time at three corners.
 
@@ -328,7 +328,7 @@ C5. The chatter row has no noise figure and the hysteresis no floor
 - A project test reads hyst_mv from offset_dc at every corner for each of the 40 samples and fails any below a stated minimum derived from the noise figure. It also prints the largest value, since the plan's slicing budget counts half of 4 mV.
 - The comparator step shows the feedback ratio at the trip point by simulation at ff_hot, as the plan's mirror rule asks.
 
-**State.** Run and passing for the floor. The plan now sets the noise at 0.4 mV rms in 5 us steps and the floor at 2.5 mV. python/comparator_study.py floor runs the trip bench for 40 fixed seeds at tt, ss_cold and ff_hot and fails any sample under 2.5 mV. The least is 3.79 mV at ss_cold, and the greatest 14.79 mV at ff_hot. At the trip point the feedback device drains onto the other branch's diode node, and at ff_hot a latch with wide diodes lost most of its ratio there, so the feedback ratio is set by device lengths with narrow diodes (doc/comparator_study.rst). The noise itself and the no_hysteresis fault come with the pulses bench. The pending row of this case is gone.
+**State.** Run and passing for the floor. The plan now sets the noise at 0.4 mV rms in 5 us steps and the floor at 2.5 mV. python/comparator_study.py floor runs the trip bench for 40 fixed seeds at tt, ss_cold and ff_hot and fails any sample under 2.5 mV. The least is 3.79 mV at ss_cold, and the greatest 14.79 mV at ff_hot. At the trip point the feedback device drains onto the other branch's diode node, and at ff_hot a latch with wide diodes lost most of its ratio there, so the feedback ratio is set by device lengths with narrow diodes (doc/comparator_study.rst). The pulses bench adds the noise in mismatch samples, and the 80 samples of pulse_count_mismatch count every edge (doc/slicer_study.rst). The pending row of this case is gone.
 
 **Pending key** ``slicer-review:c5-noise-hysteresis-floor``, removed once the floor test held at three corners.
 

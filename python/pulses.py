@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 from stimulus import SHAPES, check_shape, cycle_mean
 
@@ -30,8 +31,6 @@ class PulsesError(Exception):
 # RUN FILES
 def read_output(path):
     """Return time and v(out) from an ngspice raw file, with spicelib's reader."""
-    from spicelib import RawRead
-
     path = Path(path)
     if not path.is_file():
         raise PulsesError(f"{path}: no such raw file")

@@ -8,7 +8,6 @@
 .csparam pulse_threshold = {vdd/2}
 .csparam switch_low = {0.1*vdd}
 .csparam switch_high = {0.9*vdd}
-.csparam ref_mean = {loglaw_mean}
 .csparam noise_rms = {noise}
 .csparam noise_interval = {noise_step}
 .csparam run_step = {1/(100*freq)}
@@ -71,8 +70,9 @@ XPROBEB probe_b probe_b 0 0 sg13_lv_nmos w=1u l=1u ng=1
 * tolerances let most of them finish. At ss_cold and ff_hot some runs still stopped at an edge, and
 * the operating point with IN at 0.79 V at ss_cold failed, with the pull-down stack's inner nodes
 * DOWN1 and DOWN2 floating on leakage while OUT is high. A reltol of 1e-4, 1e13 ohm from every node
-* to ground and a nodeset on those two nodes let all of them finish. The shunt leaks 40 fA from
-* REF, 4% of the 1 pA that REF may take.
+* to ground and a nodeset on those two nodes let every point of the locked rows finish. Four points
+* of the range rows at ss_cold still stop (doc/slicer_study.rst, section "Numerics"). The shunt
+* leaks 40 fA from REF, 4% of the 1 pA that REF may take.
 .options method=gear chgtol=1e-18 trtol=1 rshunt=1e13 reltol=1e-4
 .nodeset v(xdut.down1)=0 v(xdut.down2)=0
 
@@ -135,7 +135,6 @@ if abs(first_drift) ge 0.5m
   let count_after = second_end
   if abs(second_drift) ge 0.1m
     if slope lt -1e-3
-      let decay = 1 + slope
       let phase_end = second_from + 0.02 * pulse_period
       meas tran ref_phase find v(ref) at=$&phase_end
       let target = ref_phase - second_drift / slope * exp(-0.02 * pulse_period / tau)
@@ -147,6 +146,12 @@ if abs(first_drift) ge 0.5m
   if restarts lt 2
     alter vgain dc = 0
   end
+end
+
+* A nominal run whose REF held its level counts from the measured cycle's start, since no noise
+* has to be placed before its window.
+if (restarts eq 0) * (sample eq 0)
+  let count_after = drift_from
 end
 
 * EXPECTED EDGES

@@ -1,0 +1,149 @@
+Slicer study, step 4: pulse count, supply current and the no_hysteresis fault
+============================================================================
+
+This step brings rows 1 and 3 of the slicer to their schematic items at tt, ss_cold and ff_hot. It adds the pulses bench, which counts OUT's edges under the log-law stimulus with two counters, and the current bench. This note describes both benches, gives their figures at the three corners, and then covers REF's periodic level, mismatch and noise, the planted fault, the numerics and the CI time.
+
+Every figure comes from ``signoff run signoff/slicer.toml`` on the committed tree unless it names another command, and all of them are on the schematic netlist build/spice/slicer.spice, since the slicer has no layout yet. Figures marked (scratch) come from runs of the same decks with other settings in a scratch folder, which are not kept.
+
+The pulses bench
+----------------
+
+benches/slicer/pulses.sp drives IN with the log-law source of benches/slicer/stimulus.inc and loads OUT with 50 fF. Each bias pin carries 1 pF to VDD, as in the plan's section "Testbenches". One run counts one cycle at one frequency, level, shape and start phase.
+
+- **Start.** IN is held at the wave's cycle mean until the release at 5.1% of the period, and the wave starts there at the row's phase. The operating point therefore puts REF and the replica node R near their periodic levels, and REF's first guess is its operating point.
+- **First measured cycle.** The run stops after one cycle that begins once R and the comparator have followed the wave's first step, 0.2 of a period after the release or 2 ms where that is less than two periods. REF's drift over that cycle decides the next step.
+- **Restart.** Where REF drifted by 0.5 mV or more, REF lay off its periodic level. The control script holds REF through 100 uS for 2% of a period at the level that a first-order estimate gives, measures one more cycle, and holds REF once more at the level that a secant through both cycles gives. Where REF drifted less, the same run goes on, and a nominal run counts from the measured cycle's start. A mismatch sample counts a later cycle, since its noise must be placed before its window.
+- **Window.** The window is one whole cycle. It opens in the middle of the first low phase of OUT after the last hold, where no edge is near, so that a small shift of an edge cannot move it across the window's boundary.
+- **Counters.** benches/slicer/pulses_count.inc counts with ngspice's ``meas`` and prints miscount. python/pulses.py reads the run's raw file with spicelib's RawRead, finds the window by the same rule and prints miscount_py. Both count abs(rising edges - 1) + abs(falling edges - 1), plus one for each pulse between two edges in the window that is narrower than 5% of the period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - miscount, miscount_py
+     - missed or extra edges in the window and pulses under 5% of the period, from the two counters
+   * - ref_average_mv, ref_shift_mv
+     - REF's average over the window, and that average less IN's
+   * - ref_drift_mv
+     - REF at the window's end less REF at its start
+   * - ref_dc_mv
+     - REF - IN at the operating point, with IN at the wave's cycle mean
+   * - first_drift_mv, second_drift_mv, restarts
+     - REF's drift over the measured cycles, and how many holds the run needed
+   * - tau_ms
+     - the filter's large-signal tau over the first measured cycle, from the integrals of abs(IN - REF) and abs(dREF)
+   * - t_switch_us
+     - the slower of OUT's first rise and fall in the window, 10% to 90% of VDD
+   * - noise_steps
+     - the number of 5 us noise steps, 0 in nominal runs
+
+benches/slicer/current.sp starts the same way and averages the supply current over two whole cycles from the same time. It prints idd_na only where OUT rose and fell once in each of those cycles, and "failed" otherwise, so that a slicer that stopped slicing gives no figure.
+
+Figures at three corners
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - miscount and miscount_py, 18 points each (edges)
+     - 0 at every point
+     - 0 at every point
+     - 0 at every point
+   * - ref_drift_mv over the counted cycle
+     - -0.153 to 0.085
+     - -0.328 to 0.096
+     - -0.197 to 0.119
+   * - t_switch_us at 10 kHz
+     - 2.15
+     - 1.78
+     - 4.43
+   * - idd_na at 10 kHz and 1.2 V
+     - 37.0 to 37.6
+     - 32.8 to 35.3
+     - 44.3 to 45.1
+   * - idd_na at 1 kHz and 1.2 V (stretch row)
+     - 34.5 to 35.1
+     - 30.8 to 33.4
+     - 40.6 to 40.9
+   * - ref_dc_mv at 0.4 V and 0.8 V
+     - 0.26 and 0.21
+     - 0.27 and 1.65
+     - 0.93 and 0.63
+
+The project's rows hold at every point except four at ss_cold, listed under "Numerics".
+
+- The input range's ends (R18), rows pulse_count_range_200 at three shapes and pulse_count_range_10k with the square, at 0.3 V and 0.9 V: 20 of 24 points count every edge.
+- The starts of R7, the 10 kHz square at s(0) = -1 and the sawtooth at s(0) = +0.5, at tt and ff_hot: 0 at all eight points.
+- REF's drift over the counted cycle within 0.5 mV (R17), row pulse_ref_drift: within -0.328 mV to 0.119 mV at all 54 points.
+- OUT's switching time within 5 us at 10 kHz (R20), row pulse_switch_10k: 4.43 us at most, at ff_hot.
+
+The supply current at 10 kHz is a sixth of row 3's 250 nA. As a second figure, the filter study's DC current at 0.4 V with IBF included, 16.1 nA at tt, plus the comparator's 21.0 nA on its trip bench with IBC included, gives 37.1 nA, against 37.0 nA here (FS dc and CS corners, doc/filter_study.rst and doc/comparator_study.rst). At ff_hot the sum is 17.5 nA plus 27.5 nA, 45.0 nA, against 44.3 nA. The comparator's switching adds little at 10 kHz, since 50 fF swung by 1.2 V at 10 kHz takes 0.6 nA.
+
+The stretch row pulse_count_20hz gives no figure at 15 of its 18 points, because ngspice stops at an edge there (section "Numerics"). It gates nothing and is printed as it stands.
+
+REF's periodic level
+--------------------
+
+At 1 kHz and 10 kHz REF drifted by at most 0.293 mV over the first measured cycle, so no run restarted, and REF's drift over the counted cycle stayed within -0.197 mV to 0.119 mV. At 200 Hz the operating point lies off the periodic level at the window's phase by the ripple, and REF drifted by up to 3.8 mV over the first cycle. 17 of those 18 runs restarted REF twice.
+
+The first hold alone left REF drifting by 0.4 mV to 0.8 mV a cycle at 200 Hz at tt, because the large-signal tau of 3.2 ms to 3.8 ms there is shorter than the one that sets how a start error decays. The second hold takes the decay from a secant through the two measured cycles, and brings the drift to the figures above (scratch runs before and after the second hold).
+
+We compare REF's average with a hand figure at one point. A linear filter holds REF's average at IN's cycle mean plus its DC offset. For the 200 Hz sine at 0.4 V at tt the mean is 400 mV - 6.483 mV (python/stimulus.py), and with ref_dc_mv of 0.259 mV the hand figure is 393.776 mV. The bench gives 394.243 mV, 0.47 mV higher. ``python3 python/pulses.py hand`` checks this point after the sign-off run and fails beyond 1 mV, which a mean of the wrong sign or twice its size would exceed by far. The rest is what the OTA's odd law rectifies from the wave's larger negative excursion. doc/design_review.rst, case C1, puts that near 0.4 mV for the sine under an ideal tanh law.
+
+Mismatch and noise
+------------------
+
+pulse_count_mismatch runs the 200 Hz sine at 0.4 V and 0.8 V over 40 fixed-seed samples at tt. A mismatch sample adds 0.4 mV rms of white noise at IN in 5 us steps, in windows from 1% of a period before IN crosses REF to 1% after the noise-free edge that follows, around each edge after the last hold. The bench tells a sample from a nominal run by two equal kit transistors in the deck, whose currents differ only under mismatch, because signoff gives the deck no other sign of it.
+
+The plan and the issue name a trrandom source for the noise. We measured that a trrandom source sets a breakpoint at every step from the start of the run to its end, and that ngspice's alter of its step at a stop did not take effect, while its amplitude did. In 5 us steps it cost 4.4 time points a step, about 50 s of one core for a sample. The bench therefore builds a piecewise-linear source of 5 us steps in the windows only, each step a gaussian value drawn by ngspice's sgauss, whose generator starts from the run's seed. A run repeats exactly, as trrandom's would, and its noise sets no breakpoint outside the windows.
+
+All 80 samples count every edge with both counters, with 149 to 222 noise steps a sample. REF drifts by -0.025 mV to -0.007 mV over the counted cycle, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point.
+
+Planted fault
+-------------
+
+tests/faults/no_hysteresis.patch sets the comparator's feedback devices as long as the latch's diodes, so the feedback ratio is 1. On the trip bench the faulted comparator keeps 0.46 mV and 1.11 mV of hysteresis in two samples at tt, against 10.3 mV and 11.8 mV without the fault (``python3 python/comparator_study.py floor --samples 2 --corners tt`` in a faulted copy and in the tree).
+
+The plan's table names pulse_count_mismatch as the row that this fault must fail. It does not. In 51 samples of the faulted slicer at tt, with the noise above, no sample miscounted (``signoff sim signoff/slicer.toml pulses --schematic --corner tt`` in a faulted copy, stopped after 58 of its 80 samples had started, two of which stopped with a time step too small). The noise in 5 us steps did not flip the faulted comparator at any crossing. We did not make the noise larger than the plan's 0.4 mV rms to catch it.
+
+The [[fault]] no_hysteresis of signoff/slicer.toml therefore plants the patch and runs the hysteresis floor on two samples of the trip bench, which fails with "below the floor of 2.5". signoff/pending keeps lassotile:fault:no_hysteresis open for the row that the plan names.
+
+Numerics
+--------
+
+The slicer's edges are stiff, and some runs stopped with a time step too small. The bench uses these settings, each found on the runs that failed without it.
+
+- Gear integration with a charge tolerance of 1e-18 C and trtol of 1, as the settle and trip benches use.
+- reltol of 1e-4. With the default of 1e-3, the 200 Hz sine and sawtooth at ss_cold and the 200 Hz sawtooth at ff_hot stopped at an edge, blamed on node ibf, and so did 8 of the 80 mismatch samples at tt, with the noise's steps (scratch). The tighter tolerance costs time: 17.3 s of one core for the 1 kHz sine at 0.4 V at tt, against 10.2 s with the default (scratch).
+- 1e13 ohm from every node to ground, and a nodeset of 0 V on DOWN1 and DOWN2. With IN at 0.79 V at ss_cold the operating point failed, and the inner nodes of the pull-down stack float on leakage while OUT is high. The shunt leaks 40 fA from REF, 4% of the 1 pA that REF may take.
+
+With these settings every point of the locked rows runs, and so do the 80 samples. Four points of the range rows at ss_cold do not.
+
+- The 200 Hz sawtooth at 0.3 V and 0.9 V and the square at 0.9 V stop at an edge, blamed on node ibf or on IN's source.
+- The 10 kHz square at 0.9 V crawls from its first time point at about 400 Newton iterations a point and runs out of the bench's 3 minutes.
+
+We tried a reltol of 3e-4, series resistors on VDD and IN, and other charge and truncation tolerances on these points and on the earlier failures (scratch). Each fixed some and broke others, including points of the locked rows, so we kept the settings above, and the four points stand on signoff/pending.
+
+Time on 2 cores
+---------------
+
+The table gives the wall time of each bench point, from the start and end times of its run folder, in the CI run on a clean clone with the run held to 2 cores by taskset. signoff runs two points at a time there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and rows
+     - Points
+     - Time a point (s)
+     - Total on 2 cores (min)
+     - Plan's allowance (min)
+   * - TABLE
+     -
+     -
+     -
+     -

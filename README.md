@@ -2,7 +2,7 @@
 
 lassotile is a layout generator for matched analog structures on the IHP SG13G2 open process kit. One typed description of a cell gives its SPICE netlist, its GDS layout and its LEF abstract, so the schematic that LVS compares against is written apart from the layout by the same description. Its first user is a pixel slicer for a temporal-frequency imager, followed by a column flash converter.
 
-Release 0.1 holds the primitives. This tree has the ABBA differential pair and the interdigitated nmos current mirror at three sizes each, and the first three steps of the slicer study for release 0.2.
+Release 0.1 holds the primitives. This tree has the ABBA differential pair and the interdigitated nmos current mirror at three sizes each, and the first four steps of the slicer study for release 0.2.
 
 | Cell | Devices | Fingers of 2 um by 1 um | Pattern, bottom row first |
 |---|---|---|---|
@@ -31,7 +31,7 @@ The project needs these on the machine. .ci/run installs the Python packages and
 
 - `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off.
 - Rust 1.95 with cargo, and the crates gds21 and lef21.
-- Python 3.11 with numpy, pytest and the klayout module.
+- Python 3.11 with numpy, pytest, spicelib and the klayout module. python/pulses.py reads ngspice's raw files with spicelib's RawRead.
 - ngspice, which the devices bench, the filter study and the Python tests run with PDK=ihp-sg13g2 and the kit's .spiceinit beside each deck, and Magic, Netgen and KLayout, which signoff runs, with the IHP SG13G2 kit under $PDK_ROOT.
 
 ## Slicer study, step 1
@@ -74,11 +74,24 @@ The comparator is built in cells/comparator.rs and joins the filter in the slice
 
 The hysteresis is 10.9 mV at tt, 8.5 mV at ss_cold and 12.5 mV at ff_hot, and no mismatch sample falls under 2.5 mV. OUT switches within 4.21 us into 50 fF at the three corners. The comparator draws 21 nA at tt and 27.5 nA at ff_hot at 1.2 V, the latter over the plan's 25 nA and listed on signoff/pending with the net REF leakage of 1.23 pA at ff_hot and 0.4 V.
 
+## Slicer study, step 4
+
+The pulses and current benches bring rows 1 and 3 to their schematic items at three corners. doc/slicer_study.rst gives the benches, their figures, REF's periodic level, the noise of the mismatch row, the planted fault and the time of each bench point.
+
+| Part | Files | What it does |
+|---|---|---|
+| Pulses bench | benches/slicer/pulses.sp, benches/slicer/pulses_count.inc | the log-law stimulus with 50 fF on OUT. REF starts near its periodic level and is held there where it drifts, one cycle is counted with ngspice's meas, and mismatch samples get 0.4 mV rms of fixed-seed noise in 5 us steps around each edge |
+| Edge counter | python/pulses.py | the second count of the same run from its raw file, run by signoff after each run, and the hand check of REF's cycle average |
+| Current bench | benches/slicer/current.sp | the supply current at 1.2 V over two cycles of slicing, both bias currents included |
+| Planted fault | tests/faults/no_hysteresis.patch | the comparator's feedback ratio set to 1 |
+
+Every point of the locked rows pulse_count, pulse_count_python and current_10k holds on the schematic at tt, ss_cold and ff_hot, and all 80 samples of pulse_count_mismatch count every edge. The slicer draws 37.0 nA to 45.1 nA at 10 kHz. Four points of the project's rows at the input range's ends at ss_cold give no figure, because ngspice stops there, and they stand on signoff/pending. pulse_count_mismatch does not catch the no_hysteresis fault, which the comparator's hysteresis floor catches instead, and the fault's pending row stays open.
+
 ## Sign-off
 
 signoff/primitives.toml includes signoff/primitives.limits.toml, a copy of the shared lock made once with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root. The slicer and flash limits came along with it. `signoff run` compares the copies with the lock by itself.
 
-signoff/slicer.toml includes the slicer's limits with no layout yet. Only the settle bench exists among the rows' benches. Every other row, and the extracted items, stand on signoff/pending, so `make test` ends that run with SIGNOFF OPEN. The stretch rows, the slicer's views and planted faults and the filter's listed cases stand there under the project's own keys.
+signoff/slicer.toml includes the slicer's limits with no layout yet. The settle, pulses and current benches exist among the rows' benches, and their schematic items run. The offset rows, the extracted items and the slicer's other open items stand on signoff/pending, so `make test` ends that run with SIGNOFF OPEN. The slicer's views and planted faults, the offset stretch row and the filter's listed cases stand there under the project's own keys. The project's own rows of the slicer are listed in signoff/slicer.toml with the review finding that each answers.
 
 The lock sets no row for the primitives, so the project adds its own, each simulated by signoff on the extracted netlist.
 
@@ -114,9 +127,10 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
     cells/                              one cell per file
     benches/primitives/                 ngspice decks of the project's own rows
     benches/devices/                    the devices bench and the process facts file
-    benches/slicer/                     the slicer's stimulus include, settle and trip benches, and rival filters
-    python/                             figure checks, the stimulus, and their tests
+    benches/slicer/                     the slicer's stimulus include, settle, trip, pulses and current benches, and rival filters
+    python/                             figure checks, the stimulus, the edge counter, and their tests
     tests/cases/, tests/fixtures/       test inputs we write, and saved tool output
-    doc/                                design notes, process facts, the filter and comparator studies, the review table
+    tests/faults/                       planted faults, as patches
+    doc/                                design notes, process facts, the filter, comparator and slicer studies, the review table
     signoff/                            configurations, locked limits, pending
     .ci/run                             CI
