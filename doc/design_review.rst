@@ -234,7 +234,7 @@ C1. The pulse count closes before REF reaches its level
 
 **Rule.** The pulses bench opens its counting window only after REF's cycle average has settled to within 1 mV of its periodic level, the level at which REF's net drift over one cycle is zero. The bench finds that level by a short search started from the computed mean, or else waits five time constants of the corner before counting. It prints the periodic level minus the computed mean, so that a shift shows even where the count passes.
 
-**State.** Run and passing on the schematic. benches/slicer/pulses.sp starts REF at its operating point with IN held at the cycle mean, measures REF's drift over one cycle, and where it drifted by 0.5 mV or more holds REF twice at the level that a first-order step and then a secant give. It prints REF's cycle average and its drift over the counted cycle. The project row pulse_ref_drift holds that drift within 0.5 mV at all 54 points of the locked rows, and the worst is -0.33 mV at 200 Hz at ss_cold. REF's average at 200 Hz at tt lies 0.47 mV above the linear hand figure, the cycle mean plus the DC offset (doc/slicer_study.rst, section "REF's periodic level").
+**State.** Run and passing on the schematic. benches/slicer/pulses.sp starts REF at its operating point with IN held at the cycle mean, measures REF's drift over one cycle, and where it drifted by 0.5 mV or more holds REF twice at the level that a first-order step and then a secant give. It prints REF's cycle average and its drift over the counted cycle. The project row pulse_ref_drift holds that drift within 0.5 mV at all 54 points of the locked rows, and the worst is -0.45 mV at 200 Hz at ss_cold. REF's average at 200 Hz at tt lies 0.47 mV above the linear hand figure, the cycle mean plus the DC offset (doc/slicer_study.rst, section "REF's periodic level").
 
 **Pending key** ``slicer-review:c1-pulses-periodic-ref``, removed once the pulses bench held REF's drift within 0.5 mV a cycle at three corners.
 

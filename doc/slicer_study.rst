@@ -38,7 +38,7 @@ benches/slicer/pulses.sp drives IN with the log-law source of benches/slicer/sti
    * - noise_steps
      - the number of 5 us noise steps, 0 in nominal runs
 
-benches/slicer/current.sp starts the same way and averages the supply current over two whole cycles from the same time. It prints idd_na only where OUT rose and fell once in each of those cycles, and "failed" otherwise, so that a slicer that stopped slicing gives no figure.
+benches/slicer/current.sp starts the same way and averages the supply current over one whole cycle from the same time. It prints idd_na only where OUT rose and fell once in that cycle, and "failed" otherwise, so that a slicer that stopped slicing gives no figure.
 
 Figures at three corners
 ------------------------
@@ -55,15 +55,15 @@ Figures at three corners
      - 0 at every point
      - 0 at every point
    * - ref_drift_mv over the counted cycle
-     - -0.153 to 0.085
-     - -0.328 to 0.096
-     - -0.197 to 0.119
+     - -0.176 to 0.118
+     - -0.454 to 0.128
+     - -0.245 to 0.151
    * - t_switch_us at 10 kHz
      - 2.15
      - 1.78
      - 4.43
    * - idd_na at 10 kHz and 1.2 V
-     - 37.0 to 37.6
+     - 37.0 to 37.7
      - 32.8 to 35.3
      - 44.3 to 45.1
    * - idd_na at 1 kHz and 1.2 V (stretch row)
@@ -79,7 +79,7 @@ The project's rows hold at every point except four at ss_cold, listed under "Num
 
 - The input range's ends (R18), rows pulse_count_range_200 at three shapes and pulse_count_range_10k with the square, at 0.3 V and 0.9 V: 20 of 24 points count every edge.
 - The starts of R7, the 10 kHz square at s(0) = -1 and the sawtooth at s(0) = +0.5, at tt and ff_hot: 0 at all eight points.
-- REF's drift over the counted cycle within 0.5 mV (R17), row pulse_ref_drift: within -0.328 mV to 0.119 mV at all 54 points.
+- REF's drift over the counted cycle within 0.5 mV (R17), row pulse_ref_drift: within -0.454 mV to 0.151 mV at all 54 points. The worst is the 200 Hz sine at 0.8 V at ss_cold, whose first cycle drifted by 0.48 mV, just under the restart's threshold, and which is counted in that cycle.
 - OUT's switching time within 5 us at 10 kHz (R20), row pulse_switch_10k: 4.43 us at most, at ff_hot.
 
 The supply current at 10 kHz is a sixth of row 3's 250 nA. As a second figure, the filter study's DC current at 0.4 V with IBF included, 16.1 nA at tt, plus the comparator's 21.0 nA on its trip bench with IBC included, gives 37.1 nA, against 37.0 nA here (FS dc and CS corners, doc/filter_study.rst and doc/comparator_study.rst). At ff_hot the sum is 17.5 nA plus 27.5 nA, 45.0 nA, against 44.3 nA. The comparator's switching adds little at 10 kHz, since 50 fF swung by 1.2 V at 10 kHz takes 0.6 nA.
@@ -89,7 +89,7 @@ The stretch row pulse_count_20hz gives no figure at 15 of its 18 points, because
 REF's periodic level
 --------------------
 
-At 1 kHz and 10 kHz REF drifted by at most 0.293 mV over the first measured cycle, so no run restarted, and REF's drift over the counted cycle stayed within -0.197 mV to 0.119 mV. At 200 Hz the operating point lies off the periodic level at the window's phase by the ripple, and REF drifted by up to 3.8 mV over the first cycle. 17 of those 18 runs restarted REF twice.
+At 1 kHz and 10 kHz REF drifted by at most 0.293 mV over the first measured cycle, so no run restarted, and REF's drift over the counted cycle stayed within -0.246 mV to 0.151 mV. At 200 Hz the operating point lies off the periodic level at the window's phase by the ripple, and REF drifted by up to 3.8 mV over the first cycle. 17 of those 18 runs restarted REF twice.
 
 The first hold alone left REF drifting by 0.4 mV to 0.8 mV a cycle at 200 Hz at tt, because the large-signal tau of 3.2 ms to 3.8 ms there is shorter than the one that sets how a start error decays. The second hold takes the decay from a secant through the two measured cycles, and brings the drift to the figures above (scratch runs before and after the second hold).
 
@@ -98,18 +98,18 @@ We compare REF's average with a hand figure at one point. A linear filter holds 
 Mismatch and noise
 ------------------
 
-pulse_count_mismatch runs the 200 Hz sine at 0.4 V and 0.8 V over 40 fixed-seed samples at tt. A mismatch sample adds 0.4 mV rms of white noise at IN in 5 us steps, in windows from 1% of a period before IN crosses REF to 1% after the noise-free edge that follows, around each edge after the last hold. The bench tells a sample from a nominal run by two equal kit transistors in the deck, whose currents differ only under mismatch, because signoff gives the deck no other sign of it.
+pulse_count_mismatch runs the 200 Hz sine at 0.4 V and 0.8 V over 40 fixed-seed samples at tt. A mismatch sample adds 0.4 mV rms of white noise at IN in 5 us steps, in windows from 1% of a period before IN crosses REF to 1% after the noise-free edge that follows, around each edge expected in the counted window. The bench tells a sample from a nominal run by two equal kit transistors in the deck, whose currents differ only under mismatch, because signoff gives the deck no other sign of it.
 
 The plan and the issue name a trrandom source for the noise. We measured that a trrandom source sets a breakpoint at every step from the start of the run to its end, and that ngspice's alter of its step at a stop did not take effect, while its amplitude did. In 5 us steps it cost 4.4 time points a step, about 50 s of one core for a sample. The bench therefore builds a piecewise-linear source of 5 us steps in the windows only, each step a gaussian value drawn by ngspice's sgauss, whose generator starts from the run's seed. A run repeats exactly, as trrandom's would, and its noise sets no breakpoint outside the windows.
 
-All 80 samples count every edge with both counters, with 149 to 222 noise steps a sample. REF drifts by -0.025 mV to -0.007 mV over the counted cycle, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point.
+All 80 samples count every edge with both counters, with 109 to 146 noise steps a sample. REF drifts by -0.026 mV to -0.010 mV over the counted cycle, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point.
 
 Planted fault
 -------------
 
 tests/faults/no_hysteresis.patch sets the comparator's feedback devices as long as the latch's diodes, so the feedback ratio is 1. On the trip bench the faulted comparator keeps 0.46 mV and 1.11 mV of hysteresis in two samples at tt, against 10.3 mV and 11.8 mV without the fault (``python3 python/comparator_study.py floor --samples 2 --corners tt`` in a faulted copy and in the tree).
 
-The plan's table names pulse_count_mismatch as the row that this fault must fail. It does not. In 51 samples of the faulted slicer at tt, with the noise above, no sample miscounted (``signoff sim signoff/slicer.toml pulses --schematic --corner tt`` in a faulted copy, stopped after 58 of its 80 samples had started, two of which stopped with a time step too small). The noise in 5 us steps did not flip the faulted comparator at any crossing. We did not make the noise larger than the plan's 0.4 mV rms to catch it.
+The plan's table names pulse_count_mismatch as the row that this fault must fail. It does not. In 51 samples of the faulted slicer at tt, with the noise above, no sample miscounted. That run used an earlier version of the bench, which also put noise around the edge before the window (``signoff sim signoff/slicer.toml pulses --schematic --corner tt`` in a faulted copy, stopped after 58 of its 80 samples had started, two of which stopped with a time step too small). The noise in 5 us steps did not flip the faulted comparator at any crossing. We did not make the noise larger than the plan's 0.4 mV rms to catch it.
 
 The [[fault]] no_hysteresis of signoff/slicer.toml therefore plants the patch and runs the hysteresis floor on two samples of the trip bench, which fails with "below the floor of 2.5". signoff/pending keeps lassotile:fault:no_hysteresis open for the row that the plan names.
 
@@ -125,7 +125,7 @@ The slicer's edges are stiff, and some runs stopped with a time step too small. 
 With these settings every point of the locked rows runs, and so do the 80 samples. Four points of the range rows at ss_cold do not.
 
 - The 200 Hz sawtooth at 0.3 V and 0.9 V and the square at 0.9 V stop at an edge, blamed on node ibf or on IN's source.
-- The 10 kHz square at 0.9 V crawls from its first time point at about 400 Newton iterations a point and runs out of the bench's 3 minutes.
+- The 10 kHz square at 0.9 V crawls from its first time point at about 400 Newton iterations a point and runs out of the bench's 2 minutes.
 
 We tried a reltol of 3e-4, series resistors on VDD and IN, and other charge and truncation tolerances on these points and on the earlier failures (scratch). Each fixed some and broke others, including points of the locked rows, so we kept the settings above, and the four points stand on signoff/pending.
 

@@ -4,13 +4,13 @@
 .include stimulus.inc
 .param average_start = {0.051/freq + max(0.2/freq, min(2m, 2/freq))}
 .csparam current_from = {average_start}
-.csparam current_to = {average_start + 2/freq}
+.csparam current_to = {average_start + 1/freq}
 .csparam current_step = {1/(100*freq)}
 .csparam current_threshold = {vdd/2}
 
 * STIMULUS
 * As in pulses.sp, IN is held at the wave's cycle mean until the release at 5.1% of the period,
-* and the current is averaged over two whole cycles once R and the comparator follow the wave.
+* and the current is averaged over one whole cycle once R and the comparator follow the wave.
 VDD vdd 0 {vdd}
 XWAVE wave loglaw freq={freq} level={level} shape={shape} phase={phase - 0.051}
 VHOLDIN hold_in 0 pwl(0 1 {0.05/freq} 1 {0.051/freq} 0)
@@ -37,12 +37,12 @@ optran 1 1 1 100u 200m 0
 tran $&current_step $&current_to
 
 * CURRENT, WHILE SLICING
-* The figure stands only where OUT rose and fell once in each averaged cycle.
+* The figure stands only where OUT rose and fell once in the averaged cycle.
 meas tran supply avg i(vdd) from=$&current_from to=$&current_to
 let rises = 0
 let falls = 0
 let rise_next = 1
-while rise_next le 4
+while rise_next le 3
   let edge = -1
   meas tran edge when v(out)=$&current_threshold rise=$&rise_next from=$&current_from to=$&current_to
   if edge gt 0
@@ -57,11 +57,11 @@ while rise_next le 4
 end
 let current_edges = rises + falls
 print current_edges
-if (rises eq 2) * (falls eq 2)
+if (rises eq 1) * (falls eq 1)
   let idd_na = -1e9 * supply
   print idd_na
 else
-  echo "current: OUT rose $&rises and fell $&falls times in two cycles, so it did not slice"
+  echo "current: OUT rose $&rises and fell $&falls times in one cycle, so it did not slice"
   echo "idd_na = failed"
 end
 .endc

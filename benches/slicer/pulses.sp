@@ -193,9 +193,10 @@ end
 
 * NOISE WINDOWS
 * Chatter can only start where IN - REF nears a trip point, between IN crossing REF and the
-* noise-free output edge that follows. Each window runs from 1% of the period before that
-* crossing to 1% after the edge. Where two windows would overlap, or no edges were found, the
-* noise stays on through the rest of the run.
+* noise-free output edge that follows. Each expected edge in the window that the counters are
+* expected to open gets a window from 1% of the period before that crossing to 1% after the edge.
+* Where two windows would overlap, or no edges were found, the noise stays on through the rest of
+* the run.
 let margin = 0.01 * pulse_period
 let lead_rise = 0
 let lead_fall = 0
@@ -230,17 +231,20 @@ let windows = 0
 if sample
   if separate
     let cycle_shift = 0
+    let window_end = expected_start + pulse_cycles * pulse_period
     while cycle_shift le pulse_cycles + 3
-      let opening = first_edge + cycle_shift * pulse_period - first_lead - margin
-      let closing = first_edge + cycle_shift * pulse_period + margin
-      if (opening gt count_after) * (closing lt run_end)
+      let edge_time = first_edge + cycle_shift * pulse_period
+      let opening = edge_time - first_lead - margin
+      let closing = edge_time + margin
+      if (edge_time gt expected_start) * (edge_time lt window_end) * (opening gt count_after) * (closing lt run_end)
         let window_open[windows] = opening
         let window_close[windows] = closing
         let windows = windows + 1
       end
-      let opening = second_edge + cycle_shift * pulse_period - second_lead - margin
-      let closing = second_edge + cycle_shift * pulse_period + margin
-      if (opening gt count_after) * (closing lt run_end)
+      let edge_time = second_edge + cycle_shift * pulse_period
+      let opening = edge_time - second_lead - margin
+      let closing = edge_time + margin
+      if (edge_time gt expected_start) * (edge_time lt window_end) * (opening gt count_after) * (closing lt run_end)
         let window_open[windows] = opening
         let window_close[windows] = closing
         let windows = windows + 1

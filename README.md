@@ -82,7 +82,7 @@ The pulses and current benches bring rows 1 and 3 to their schematic items at th
 |---|---|---|
 | Pulses bench | benches/slicer/pulses.sp, benches/slicer/pulses_count.inc | the log-law stimulus with 50 fF on OUT. REF starts near its periodic level and is held there where it drifts, one cycle is counted with ngspice's meas, and mismatch samples get 0.4 mV rms of fixed-seed noise in 5 us steps around each edge |
 | Edge counter | python/pulses.py | the second count of the same run from its raw file, run by signoff after each run, and the hand check of REF's cycle average |
-| Current bench | benches/slicer/current.sp | the supply current at 1.2 V over two cycles of slicing, both bias currents included |
+| Current bench | benches/slicer/current.sp | the supply current at 1.2 V over one cycle of slicing, both bias currents included |
 | Planted fault | tests/faults/no_hysteresis.patch | the comparator's feedback ratio set to 1 |
 
 Every point of the locked rows pulse_count, pulse_count_python and current_10k holds on the schematic at tt, ss_cold and ff_hot, and all 80 samples of pulse_count_mismatch count every edge. The slicer draws 37.0 nA to 45.1 nA at 10 kHz. Four points of the project's rows at the input range's ends at ss_cold give no figure, because ngspice stops there, and they stand on signoff/pending. pulse_count_mismatch does not catch the no_hysteresis fault, which the comparator's hysteresis floor catches instead, and the fault's pending row stays open.
