@@ -200,8 +200,8 @@ We use the plan's time constants at the three corners, 6.5 ms at tt, 5.6 ms at s
    * - C2
      - input range, comparator and filter pairs, settle and pulses at 0.3 V and 0.9 V, flash taps
      - yes, and the gap is larger than filed
-     - run for the filter and the comparator, pulses at 0.3 V and 0.9 V run with four points at ss_cold giving no figure
-     - slicer-review:c2-input-range-floor
+     - run for the filter and the comparator, pulses at 0.3 V and 0.9 V count every edge at three corners
+     - none, the row is closed
    * - C3
      - settle, row settle
      - yes
@@ -260,9 +260,9 @@ C2. The input pairs are sized for a narrower range than IN's port
 - The comparator's topology is chosen from that table before the comparator is sized, and so is the filter's pair. A complementary pair or a level shift may be needed.
 - Project tests run the pulses bench at DC levels 0.3 V and 0.9 V at all three corners. The square wave is among their shapes, since it holds IN at 0.251 V and 0.920 V for half of each cycle. Their time goes into the CI time table.
 
-**State.** Run for the filter. python/filter_study.py headroom sweeps IN from 0.25 V to 0.92 V at ss_cold and at ff 85 C with 1.08 V. The filter's complementary pairs keep 4 UT on every input device, and on at least one tail at every level (doc/filter_study.rst). python/comparator_study.py headroom does the same for the comparator, whose complementary pairs keep 4 UT on every input device over the span, with one full pair at every level. A pmos pair alone stops at 0.62 V at ss_cold and an nmos pair alone starts at 0.31 V (doc/comparator_study.rst, section "Input range"). The pulse rows at 0.3 V and 0.9 V, pulse_count_range_200 and pulse_count_range_10k, count every edge at 20 of their 24 points. Four points at ss_cold give no figure because ngspice stops there (doc/slicer_study.rst, section "Numerics"). The flash release checks its own taps.
+**State.** Run for the filter. python/filter_study.py headroom sweeps IN from 0.25 V to 0.92 V at ss_cold and at ff 85 C with 1.08 V. The filter's complementary pairs keep 4 UT on every input device, and on at least one tail at every level (doc/filter_study.rst). python/comparator_study.py headroom does the same for the comparator, whose complementary pairs keep 4 UT on every input device over the span, with one full pair at every level. A pmos pair alone stops at 0.62 V at ss_cold and an nmos pair alone starts at 0.31 V (doc/comparator_study.rst, section "Input range"). The pulse rows at 0.3 V and 0.9 V, pulse_count_range_200 and pulse_count_range_10k, count every edge at all 24 of their points at three corners (doc/slicer_study.rst). The flash release checks its own taps.
 
-**Pending key** ``slicer-review:c2-input-range-floor``. Four points of the range rows at ss_cold give no figure.
+**Pending key** none, the row is closed. The flash's taps up to 0.95 V wait for release 0.3 under its own pending rows.
 
 C3. A far too slow filter can pass the settling row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

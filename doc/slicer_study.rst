@@ -55,8 +55,8 @@ Figures at three corners
      - 0 at every point
      - 0 at every point
    * - ref_drift_mv over the counted cycle
-     - -0.176 to 0.118
-     - -0.454 to 0.128
+     - -0.174 to 0.118
+     - -0.457 to 0.129
      - -0.245 to 0.151
    * - t_switch_us at 10 kHz
      - 2.15
@@ -75,25 +75,25 @@ Figures at three corners
      - 0.27 and 1.65
      - 0.93 and 0.63
 
-The project's rows hold at every point except four at ss_cold, listed under "Numerics".
+The project's rows hold at every point.
 
-- The input range's ends (R18), rows pulse_count_range_200 at three shapes and pulse_count_range_10k with the square, at 0.3 V and 0.9 V: 20 of 24 points count every edge.
+- The input range's ends (R18), rows pulse_count_range_200 at three shapes and pulse_count_range_10k with the square, at 0.3 V and 0.9 V: all 24 points count every edge.
 - The starts of R7, the 10 kHz square at s(0) = -1 and the sawtooth at s(0) = +0.5, at tt and ff_hot: 0 at all eight points.
-- REF's drift over the counted cycle within 0.5 mV (R17), row pulse_ref_drift: within -0.454 mV to 0.151 mV at all 54 points. The worst is the 200 Hz sine at 0.8 V at ss_cold, whose first cycle drifted by 0.48 mV, just under the restart's threshold, and which is counted in that cycle.
+- REF's drift over the counted cycle within 0.5 mV (R17), row pulse_ref_drift: within -0.457 mV to 0.151 mV at all 54 points. The worst is the 200 Hz sine at 0.8 V at ss_cold, whose first cycle drifted by 0.48 mV, just under the restart's threshold, and which is counted in that cycle.
 - OUT's switching time within 5 us at 10 kHz (R20), row pulse_switch_10k: 4.43 us at most, at ff_hot.
 
 The supply current at 10 kHz is a sixth of row 3's 250 nA. As a second figure, the filter study's DC current at 0.4 V with IBF included, 16.1 nA at tt, plus the comparator's 21.0 nA on its trip bench with IBC included, gives 37.1 nA, against 37.0 nA here (FS dc and CS corners, doc/filter_study.rst and doc/comparator_study.rst). At ff_hot the sum is 17.5 nA plus 27.5 nA, 45.0 nA, against 44.3 nA. The comparator's switching adds little at 10 kHz, since 50 fF swung by 1.2 V at 10 kHz takes 0.6 nA.
 
-The stretch row pulse_count_20hz gives no figure at 15 of its 18 points, because ngspice stops at an edge there (section "Numerics"). It gates nothing and is printed as it stands.
+The stretch row pulse_count_20hz gives no figure at 8 of its 18 points, because ngspice stops at an edge there (section "Numerics"). It gates nothing and is printed as it stands.
 
 REF's periodic level
 --------------------
 
-At 1 kHz and 10 kHz REF drifted by at most 0.293 mV over the first measured cycle, so no run restarted, and REF's drift over the counted cycle stayed within -0.246 mV to 0.151 mV. At 200 Hz the operating point lies off the periodic level at the window's phase by the ripple, and REF drifted by up to 3.8 mV over the first cycle. 17 of those 18 runs restarted REF twice.
+At 1 kHz and 10 kHz REF drifted by at most 0.294 mV over the first measured cycle, so no run restarted, and REF's drift over the counted cycle stayed within -0.245 mV to 0.151 mV. At 200 Hz the operating point lies off the periodic level at the window's phase by the ripple, and REF drifted by up to 3.8 mV over the first cycle. 17 of those 18 runs restarted REF twice.
 
 The first hold alone left REF drifting by 0.4 mV to 0.8 mV a cycle at 200 Hz at tt, because the large-signal tau of 3.2 ms to 3.8 ms there is shorter than the one that sets how a start error decays. The second hold takes the decay from a secant through the two measured cycles, and brings the drift to the figures above (scratch runs before and after the second hold).
 
-We compare REF's average with a hand figure at one point. A linear filter holds REF's average at IN's cycle mean plus its DC offset. For the 200 Hz sine at 0.4 V at tt the mean is 400 mV - 6.483 mV (python/stimulus.py), and with ref_dc_mv of 0.259 mV the hand figure is 393.776 mV. The bench gives 394.243 mV, 0.47 mV higher. ``python3 python/pulses.py hand`` checks this point after the sign-off run and fails beyond 1 mV, which a mean of the wrong sign or twice its size would exceed by far. The rest is what the OTA's odd law rectifies from the wave's larger negative excursion. doc/design_review.rst, case C1, puts that near 0.4 mV for the sine under an ideal tanh law.
+We compare REF's average with a hand figure at one point. A linear filter holds REF's average at IN's cycle mean plus its DC offset. For the 200 Hz sine at 0.4 V at tt the mean is 400 mV - 6.483 mV (python/stimulus.py), and with ref_dc_mv of 0.259 mV the hand figure is 393.776 mV. The bench gives 394.218 mV, 0.44 mV higher. ``python3 python/pulses.py hand`` checks this point after the sign-off run and fails beyond 1 mV, which a mean of the wrong sign or twice its size would exceed by far. The rest is what the OTA's odd law rectifies from the wave's larger negative excursion. doc/design_review.rst, case C1, puts that near 0.4 mV for the sine under an ideal tanh law.
 
 Mismatch and noise
 ------------------
@@ -102,7 +102,7 @@ pulse_count_mismatch runs the 200 Hz sine at 0.4 V and 0.8 V over 40 fixed-seed 
 
 The plan and the issue name a trrandom source for the noise. We measured that a trrandom source sets a breakpoint at every step from the start of the run to its end, and that ngspice's alter of its step at a stop did not take effect, while its amplitude did. In 5 us steps it cost 4.4 time points a step, about 50 s of one core for a sample. The bench therefore builds a piecewise-linear source of 5 us steps in the windows only, each step a gaussian value drawn by ngspice's sgauss, whose generator starts from the run's seed. A run repeats exactly, as trrandom's would, and its noise sets no breakpoint outside the windows.
 
-All 80 samples count every edge with both counters, with 109 to 146 noise steps a sample. REF drifts by -0.026 mV to -0.010 mV over the counted cycle, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point.
+All 80 samples count every edge with both counters, with 108 to 146 noise steps a sample. REF drifts by -0.027 mV to -0.011 mV over the counted cycle, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point.
 
 Planted fault
 -------------
@@ -122,12 +122,14 @@ The slicer's edges are stiff, and some runs stopped with a time step too small. 
 - reltol of 1e-4. With the default of 1e-3, the 200 Hz sine and sawtooth at ss_cold and the 200 Hz sawtooth at ff_hot stopped at an edge, blamed on node ibf, and so did 8 of the 80 mismatch samples at tt, with the noise's steps (scratch). The tighter tolerance costs time: 17.3 s of one core for the 1 kHz sine at 0.4 V at tt, against 10.2 s with the default (scratch).
 - 1e13 ohm from every node to ground, and a nodeset of 0 V on DOWN1 and DOWN2. With IN at 0.79 V at ss_cold the operating point failed, and the inner nodes of the pull-down stack float on leakage while OUT is high. The shunt leaks 40 fA from REF, 4% of the 1 pA that REF may take.
 
-With these settings every point of the locked rows runs, and so do the 80 samples. Four points of the range rows at ss_cold do not.
+With these settings every point of the locked rows ran, and so did the 80 samples, but four points of the range rows at ss_cold did not.
 
-- The 200 Hz sawtooth at 0.3 V and 0.9 V and the square at 0.9 V stop at an edge, blamed on node ibf or on IN's source.
-- The 10 kHz square at 0.9 V crawls from its first time point at about 400 Newton iterations a point and runs out of the bench's 2 minutes.
+- The 200 Hz sawtooth at 0.3 V and 0.9 V stopped at an edge, blamed on node ibf or on IN's source. In the failing runs the step had grown to run_step, 50 us at 200 Hz, and the latch's inner node PLUS moved 85 mV in one step as it began to flip. Every shorter retry then failed. In a run that passes, IBF moves less than 1 uV, so the blame on ibf is numerical.
+- The square at 0.9 V at 200 Hz and at 10 kHz crawled in steps of 1e-12 s to 1e-11 s, with up to 303 Newton iterations at one time point, while IN was held, and ran out of the bench's 2 minutes. The corner's abstol of 1e-15 A causes it.
 
-We tried a reltol of 3e-4, series resistors on VDD and IN, and other charge and truncation tolerances on these points and on the earlier failures (scratch). Each fixed some and broke others, including points of the locked rows, so we kept the settings above, and the four points stand on signoff/pending.
+Earlier tries of a reltol of 3e-4, series resistors on VDD and IN, and other charge and truncation tolerances each fixed some of these points and broke others (scratch). A fourth try took each failure apart on copies of the sign-off run folders (scratch). Alone, an abstol of 1e-12 A fixed the two crawling points, and a maximum step of a thousandth of the period fixed the sawtooth at 0.3 V. An iteration limit of 100 a time point and a vntol of 10 uV did not fix the set, and first-order Gear took 214 s for one point. An abstol of 1e-12 A, 1e-13 A or 1e-14 A with the maximum step fixed all four points, in 16 s to 31 s each.
+
+The bench therefore sets abstol to 1e-14 A, 10 fA and a hundredth of the 1 pA that REF may take, and caps the step at a thousandth of the period. The sign-off run with both counts every edge at all 24 points of the range rows, and the figures of the other rows moved by at most 0.005 mV of drift and 0.001 us of switching time against the run before the change. ref_shift_mv moved by up to 0.66 mV, because ngspice's average of IN over the window follows the time grid. At the hand point IN's average is now 393.554 mV against the cycle mean of 393.517 mV, where the coarser grid gave 393.797 mV. The 20 Hz stretch row still stops at 8 of its 18 points, where the cap is 50 us. A cap of 5 us let three of the failing points finish, in 105 s to 115 s each, and two still stopped (scratch).
 
 Time on 2 cores
 ---------------

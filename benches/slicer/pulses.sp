@@ -11,6 +11,7 @@
 .csparam noise_rms = {noise}
 .csparam noise_interval = {noise_step}
 .csparam run_step = {1/(100*freq)}
+.csparam run_tmax = {1/(1000*freq)}
 * REF's drift is measured over the cycle from drift_from, once R and the comparator have followed
 * the wave's first step: 0.2 of a period after the release, or up to 2 ms where that is under
 * two periods.
@@ -70,10 +71,14 @@ XPROBEB probe_b probe_b 0 0 sg13_lv_nmos w=1u l=1u ng=1
 * tolerances let most of them finish. At ss_cold and ff_hot some runs still stopped at an edge, and
 * the operating point with IN at 0.79 V at ss_cold failed, with the pull-down stack's inner nodes
 * DOWN1 and DOWN2 floating on leakage while OUT is high. A reltol of 1e-4, 1e13 ohm from every node
-* to ground and a nodeset on those two nodes let every point of the locked rows finish. Four points
-* of the range rows at ss_cold still stop (doc/slicer_study.rst, section "Numerics"). The shunt
+* to ground and a nodeset on those two nodes let every point of the locked rows finish. The shunt
 * leaks 40 fA from REF, 4% of the 1 pA that REF may take.
+* Four points of the range rows at ss_cold still stopped or crawled. The corner's abstol of 1e-15 A
+* made the run crawl in steps of 1e-12 s while IN was held, and a step as long as run_step let the
+* latch's inner node move 85 mV in one step as it began to flip. We raise abstol to 10 fA, a
+* hundredth of REF's budget, and cap the step at a thousandth of the period.
 .options method=gear chgtol=1e-18 trtol=1 rshunt=1e13 reltol=1e-4
+.options abstol=1e-14
 .nodeset v(xdut.down1)=0 v(xdut.down2)=0
 
 .control
@@ -87,7 +92,7 @@ optran 1 1 1 100u 200m 0
 * REF starts at its operating point with IN at the cycle mean. The run stops after the cycle from
 * drift_from, which is noise-free, and goes on once the window and the noise are placed.
 stop when time = $&drift_end
-tran $&run_step $&long_end
+tran $&run_step $&long_end 0 $&run_tmax
 let probe_split = abs(i(vprobea)[0] - i(vprobeb)[0]) / abs(i(vprobea)[0])
 let sample = probe_split gt 1e-6
 let ref_dc_mv = (v(ref)[0] - v(in)[0]) * 1000

@@ -85,7 +85,7 @@ The pulses and current benches bring rows 1 and 3 to their schematic items at th
 | Current bench | benches/slicer/current.sp | the supply current at 1.2 V over one cycle of slicing, both bias currents included |
 | Planted fault | tests/faults/no_hysteresis.patch | the comparator's feedback ratio set to 1 |
 
-Every point of the locked rows pulse_count, pulse_count_python and current_10k holds on the schematic at tt, ss_cold and ff_hot, and all 80 samples of pulse_count_mismatch count every edge. The slicer draws 37.0 nA to 45.1 nA at 10 kHz. Four points of the project's rows at the input range's ends at ss_cold give no figure, because ngspice stops there, and they stand on signoff/pending. pulse_count_mismatch does not catch the no_hysteresis fault, which the comparator's hysteresis floor catches instead, and the fault's pending row stays open.
+Every point of the locked rows pulse_count, pulse_count_python and current_10k holds on the schematic at tt, ss_cold and ff_hot, and all 80 samples of pulse_count_mismatch count every edge. The slicer draws 37.0 nA to 45.1 nA at 10 kHz. The project's rows at the input range's ends, 0.3 V and 0.9 V, count every edge at the three corners. pulse_count_mismatch does not catch the no_hysteresis fault, which the comparator's hysteresis floor catches instead, and the fault's pending row stays open.
 
 ## Sign-off
 
@@ -115,7 +115,7 @@ In pair_s both row ends are drains of A, because a row of 2 + 2 fingers in ABBA 
 
 Two figures are compared with a second source after the sign-off run. python/compare_area.py compares the bounding box that lassotile reports for pair_m with signoff's pair_m.area_um2, and python/gate_width.py compares the gate width sum in each netlist with the widths of GatPoly over Activ in the GDS read back with KLayout.
 
-signoff/pending lists every part of release 0.1 that is not built yet, and `make test` prints it. It also holds the slicer and flash releases, which are not started, and the five cases of doc/design_review.rst that wait for the slicer's benches.
+signoff/pending lists every part of release 0.1 that is not built yet, and `make test` prints it. It also holds the slicer's open rows, views and faults, and the flash release, which is not started.
 
 ## CI
 
