@@ -144,8 +144,55 @@ The table gives the wall time of each bench point, from the start and end times 
      - Time a point (s)
      - Total on 2 cores (min)
      - Plan's allowance (min)
-   * - TABLE
+   * - settle, row settle
+     - 12
+     - 6.0
+     - 0.6
+     - 1
+   * - pulses at 200 Hz, 1 kHz and 10 kHz, rows pulse_count, pulse_count_python, pulse_ref_drift and pulse_switch_10k
+     - 54
+     - 18.4
+     - 8.3
+     - 9, with the next two
+   * - pulses at 0.3 V and 0.9 V, rows pulse_count_range_200 and pulse_count_range_10k
+     - 24
+     - 19.2
+     - 3.8
      -
+   * - pulses with the starts of R7
+     - 8
+     - 18.1
+     - 1.2
      -
+   * - pulse_count_mismatch and pulse_ref_drift_mismatch
+     - 80
+     - 24.4
+     - 16.3
+     - 8
+   * - current_10k
+     - 18
+     - 9.6
+     - 1.4
+     - 2
+   * - stretch row pulse_count_20hz
+     - 18
+     - 13.8
+     - 2.1
+     - 4, with the next
+   * - stretch row current_1k
+     - 18
+     - 11.5
+     - 1.7
      -
+   * - fault no_hysteresis
+     - 1
+     - 30
+     - 0.5
+     - 8
+   * - the whole spec check
+     - 232
      -
+     - 35.6
+     -
+
+The points of one sign-off run take 70.9 minutes of one core, and the spec check took 2137 s. Two benches overrun their allowance. The pulses part takes 13.3 minutes against 9, and pulse_count_mismatch 16.3 minutes against 8. A 200 Hz sample simulates about five cycles, the start, two holds of REF and the counted cycle, and its noise steps add a time point every 5 us in the windows. The plan's order for an overrun is already applied: REF starts at its periodic level, one whole cycle is counted, and the noise sits only in windows. We left the locked samples and corners as they are, and the overruns stand here with their figures. The whole CI run stays within 60 minutes (README, section "CI").
