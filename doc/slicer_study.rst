@@ -125,7 +125,7 @@ The slicer's edges are stiff, and some runs stopped with a time step too small. 
 With these settings every point of the locked rows ran, and so did the 80 samples, but four points of the range rows at ss_cold did not.
 
 - The 200 Hz sawtooth at 0.3 V and 0.9 V stopped at an edge, blamed on node ibf or on IN's source. In the failing runs the step had grown to run_step, 50 us at 200 Hz, and the latch's inner node PLUS moved 85 mV in one step as it began to flip. Every shorter retry then failed. In a run that passes, IBF moves less than 1 uV, so the blame on ibf is numerical.
-- The square at 0.9 V at 200 Hz and at 10 kHz crawled in steps of 1e-12 s to 1e-11 s, with up to 303 Newton iterations at one time point, while IN was held, and ran out of the bench's 2 minutes. The corner's abstol of 1e-15 A causes it.
+- The square at 0.9 V at 200 Hz and at 10 kHz crawled in steps of 1e-12 s to 1e-11 s, with up to 303 Newton iterations at one time point, while IN was held, and ran out of the bench's 2 minutes. Raising the corner's abstol of 1e-15 A ends the crawl.
 
 Earlier tries of a reltol of 3e-4, series resistors on VDD and IN, and other charge and truncation tolerances each fixed some of these points and broke others (scratch). A fourth try took each failure apart on copies of the sign-off run folders (scratch). Alone, an abstol of 1e-12 A fixed the two crawling points, and a maximum step of a thousandth of the period fixed the sawtooth at 0.3 V. An iteration limit of 100 a time point and a vntol of 10 uV did not fix the set, and first-order Gear took 214 s for one point. An abstol of 1e-12 A, 1e-13 A or 1e-14 A with the maximum step fixed all four points, in 16 s to 31 s each.
 

@@ -73,8 +73,8 @@ XPROBEB probe_b probe_b 0 0 sg13_lv_nmos w=1u l=1u ng=1
 * DOWN1 and DOWN2 floating on leakage while OUT is high. A reltol of 1e-4, 1e13 ohm from every node
 * to ground and a nodeset on those two nodes let every point of the locked rows finish. The shunt
 * leaks 40 fA from REF, 4% of the 1 pA that REF may take.
-* Four points of the range rows at ss_cold still stopped or crawled. The corner's abstol of 1e-15 A
-* made the run crawl in steps of 1e-12 s while IN was held, and a step as long as run_step let the
+* Four points of the range rows at ss_cold still stopped or crawled. With the corner's abstol of
+* 1e-15 A they crawled in steps of 1e-12 s while IN was held, and a step as long as run_step let the
 * latch's inner node move 85 mV in one step as it began to flip. We raise abstol to 10 fA, a
 * hundredth of REF's budget, and cap the step at a thousandth of the period.
 .options method=gear chgtol=1e-18 trtol=1 rshunt=1e13 reltol=1e-4
