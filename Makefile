@@ -1,4 +1,4 @@
-CELLS := pair_s pair_m pair_l mirror_s mirror_m mirror_l
+CELLS := pair_s pair_m pair_l mirror_s mirror_m mirror_l pair_pmos_m mirror_pmos_m mirror_long pair_long_pmos
 BLOCKS := slicer comparator
 LASSOTILE := target/release/lassotile
 
@@ -27,6 +27,7 @@ test: all
 	python3 python/comparator_study.py corners --jobs 2
 	python3 python/comparator_study.py floor --jobs 2
 	python3 python/compare_area.py pair_m
+	python3 python/compare_area.py mirror_long
 	python3 python/gate_width.py $(CELLS)
 	@echo "signoff/pending:"
 	@cat signoff/pending

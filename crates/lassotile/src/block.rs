@@ -5,6 +5,7 @@ use std::path::Path;
 
 use crate::cell::{Cell, Mos, Role, DUMMY};
 use crate::tech::{self, Rule};
+use crate::router;
 use crate::tiler::{self, TiledRow};
 use crate::{netlist, save, view_path};
 
@@ -207,6 +208,98 @@ impl Block {
     }
 }
 
+// ROW STYLES
+
+/// Most series segments a finger that a stack is tried with.
+const MOST_SEGMENTS: usize = 64;
+
+/// A group drawn in stacks of long rows. Every finger becomes the fewest equal segments on the
+/// grid whose stack fits the span under the capacitor, and the active fingers of the group's
+/// rows follow each other up the stack with one dummy row at each end. The stack is cut into the
+/// fewest equal stacks that the tap distance allows, each named after the group and its number.
+pub fn stacks(group: &Cell) -> Result<Vec<Cell>, String> {
+    let name = &group.name;
+    let length = tech::from_um(group.unit.length)?;
+    let inner: Vec<char> = group.rows.iter().flat_map(|pattern| pattern.chars()).filter(|letter| *letter != DUMMY).collect();
+    let mut last_error = format!("{name}: no segment count on the grid up to {MOST_SEGMENTS}");
+    for segments in 1..=MOST_SEGMENTS {
+        if length % (segments as i64 * tech::GRID) != 0 {
+            continue;
+        }
+        for count in (1..=inner.len()).filter(|count| inner.len() % count == 0) {
+            let parts: Vec<Cell> = inner
+                .chunks(inner.len() / count)
+                .enumerate()
+                .map(|(index, part)| {
+                    let mut cell = group.clone();
+                    if count > 1 {
+                        cell.name = format!("{name}_{}", index + 1);
+                    }
+                    cell.devices.retain(|device| part.contains(&device.letter));
+                    let expanded: String = part.iter().flat_map(|letter| std::iter::repeat(*letter).take(segments)).collect();
+                    cell.rows = vec![format!("{DUMMY}{expanded}{DUMMY}")];
+                    let nets: Vec<String> = cell.devices.iter().flat_map(|device| [device.drain.clone(), device.gate.clone(), device.source.clone()]).collect();
+                    let bulk = cell.bulk.clone();
+                    cell.ports.retain(|port| *port == bulk || nets.contains(port));
+                    cell.stacked(segments)
+                })
+                .collect();
+            match parts.iter().try_for_each(|part| tiler::tile(part).and_then(|rows| router::route(part, &rows)).map(|_| ())) {
+                Ok(()) => return Ok(parts),
+                Err(error) => last_error = error,
+            }
+        }
+    }
+    Err(format!("{name}: no stack fits: {last_error}"))
+}
+
+/// The width and height of a cell's routed drawing, in database units.
+pub fn footprint(cell: &Cell) -> Result<(i64, i64), String> {
+    let drawing = router::route(cell, &tiler::tile(cell)?)?;
+    let bbox = drawing.bbox().ok_or_else(|| format!("{}: nothing drawn", cell.name))?;
+    Ok((bbox.width(), bbox.height()))
+}
+
+/// A table of every group's footprint in abutted rows and in stacks, with the sums.
+pub fn row_report(block: &Block) -> Result<String, String> {
+    let per_um2 = (tech::DBU_PER_UM * tech::DBU_PER_UM) as f64;
+    let um = |dbu: i64| dbu as f64 / tech::DBU_PER_UM as f64;
+    let mut text = String::from(
+        "| Group | Finger W x L (um) | Fingers | Abutted row W x H (um) | Area (um2) | Segments | Stacks | Stack W x H (um) | Area (um2) |\n|---|---|---|---|---|---|---|---|---|\n",
+    );
+    let (mut abutted_sum, mut stacked_sum) = (0.0, 0.0);
+    for group in &block.groups {
+        let (width, height) = footprint(group)?;
+        let abutted = (width * height) as f64 / per_um2;
+        let parts = stacks(group)?;
+        let mut stacked = 0.0;
+        let mut sizes = Vec::new();
+        for part in &parts {
+            let (width, height) = footprint(part)?;
+            stacked += (width * height) as f64 / per_um2;
+            sizes.push(format!("{:.2} x {:.2}", um(width), um(height)));
+        }
+        sizes.dedup();
+        abutted_sum += abutted;
+        stacked_sum += stacked;
+        let fingers: usize = group.rows.iter().map(|pattern| pattern.chars().count()).sum();
+        text.push_str(&format!(
+            "| {} | {} {} x {} | {fingers} | {:.2} x {:.2} | {abutted:.0} | {} | {} | {} | {stacked:.0} |\n",
+            group.name,
+            group.unit.model().trim_start_matches("sg13_lv_"),
+            group.unit.width,
+            group.unit.length,
+            um(width),
+            um(height),
+            parts[0].segment_count(),
+            parts.len(),
+            sizes.join(", ")
+        ));
+    }
+    text.push_str(&format!("| all {} groups | | | | {abutted_sum:.0} | | | | {stacked_sum:.0} |\n", block.groups.len()));
+    Ok(text)
+}
+
 // BUILD
 
 /// The netlist of a block and the figures the build reports.
@@ -402,6 +495,26 @@ mod tests {
         block.groups[0].rows = vec!["DABAABAD".to_string()];
         let error = block.validate().unwrap_err();
         assert!(error.contains("amplifier: pair: row 1 'DABAABAD' has no legal layout"), "{error}");
+    }
+
+    #[test]
+    fn groups_in_stacks() {
+        let block = cells::find_block("slicer").unwrap();
+        let find = |name: &str| block.groups.iter().find(|group| group.name == name).unwrap();
+
+        // 200 um in three segments is off the grid, so four of 50 um.
+        let tail = stacks(find("nmos_tail")).unwrap();
+        assert_eq!((tail.len(), tail[0].segment_count()), (1, 4));
+        assert_eq!(tail[0].rows, ["DAAAABBBBBBBBAAAAD"]);
+
+        // 48 fingers of 10 um are too tall for the tap distance in one stack.
+        let limit = stacks(find("comparator_limit")).unwrap();
+        let names: Vec<&str> = limit.iter().map(|part| part.name.as_str()).collect();
+        assert_eq!(names, ["comparator_limit_1", "comparator_limit_2"]);
+        assert_eq!(limit[0].rows[0].len(), 26);
+
+        // The abutted row of nmos_tail is its six fingers, 1203.79 um long.
+        assert_eq!(footprint(find("nmos_tail")).unwrap().0, 1_203_790);
     }
 
     #[test]

@@ -7,6 +7,16 @@ use crate::tech;
 /// The letter of a dummy finger in a pattern.
 pub const DUMMY: char = 'D';
 
+/// How the fingers of a cell are drawn.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Style {
+    /// Abutted fingers along each row, each row with its own tap strip and trunks.
+    Fingers,
+    /// One series segment a row, the rows stacked over one tap strip. Every finger of the unit
+    /// is drawn as this many segments, and the cell's one pattern lists the stack, bottom row first.
+    Stacked { segments: usize },
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum MosType {
     Nmos,
@@ -64,8 +74,22 @@ pub struct Cell {
     pub bulk: String,
     pub unit: Mos,
     pub devices: Vec<Device>,
-    /// One pattern string a row, bottom row first.
+    /// One pattern string a row, bottom row first. A stacked cell has one pattern, its stack.
     pub rows: Vec<String>,
+    pub style: Style,
+}
+
+/// One row of a stack: a series segment of a device, or a dummy with every terminal on the bulk.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Segment {
+    pub letter: char,
+    /// The instance name without its X, such as A1_2 for finger 1, segment 2 of A.
+    pub name: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    /// Position in its finger, 1 at the finger's drain.
+    pub position: usize,
 }
 
 /// Centroid of one device in finger pitches (x) and rows (y).
@@ -85,7 +109,62 @@ impl Cell {
             unit,
             devices: Vec::new(),
             rows: Vec::new(),
+            style: Style::Fingers,
         }
+    }
+
+    /// The same cell drawn as a stack, each finger in this many series segments.
+    pub fn stacked(mut self, segments: usize) -> Cell {
+        self.style = Style::Stacked { segments };
+        self
+    }
+
+    /// Series segments a finger: 1 for abutted fingers.
+    pub fn segment_count(&self) -> usize {
+        match self.style {
+            Style::Fingers => 1,
+            Style::Stacked { segments } => segments,
+        }
+    }
+
+    /// The stack's rows, bottom first. Each device's rows in stack order make its fingers,
+    /// one finger from every run of segment_count() rows, each finger from its drain to its
+    /// source. The nets between segments are named after the device, finger and joint, such
+    /// as A1_2 between segments 2 and 3 of A's first finger.
+    pub fn segments(&self) -> Vec<Segment> {
+        let per_finger = self.segment_count();
+        let mut seen: BTreeMap<char, usize> = BTreeMap::new();
+        let mut dummies = 0;
+        let mut stack = Vec::new();
+        for letter in self.rows.iter().flat_map(|pattern| pattern.chars()) {
+            let Some(device) = self.find(letter) else {
+                dummies += 1;
+                let bulk = self.bulk.clone();
+                stack.push(Segment {
+                    letter,
+                    name: format!("{DUMMY}{dummies}"),
+                    drain: bulk.clone(),
+                    gate: bulk.clone(),
+                    source: bulk,
+                    position: 1,
+                });
+                continue;
+            };
+            let index = seen.entry(letter).or_insert(0);
+            let finger = *index / per_finger + 1;
+            let position = *index % per_finger + 1;
+            *index += 1;
+            let joint = |at: usize| format!("{letter}{finger}_{at}");
+            stack.push(Segment {
+                letter,
+                name: format!("{letter}{finger}_{position}"),
+                drain: if position == 1 { device.drain.clone() } else { joint(position - 1) },
+                gate: device.gate.clone(),
+                source: if position == per_finger { device.source.clone() } else { joint(position) },
+                position,
+            });
+        }
+        stack
     }
 
     /// Add a device by its pattern letter, with drain, gate and source nets.
@@ -124,9 +203,13 @@ impl Cell {
         let mut sums: BTreeMap<char, (f64, f64, f64)> = BTreeMap::new();
         for (row, pattern) in self.rows.iter().enumerate() {
             for (column, letter) in pattern.chars().enumerate().filter(|(_, letter)| *letter != DUMMY) {
+                let (x, y) = match self.style {
+                    Style::Fingers => (column, row),
+                    Style::Stacked { .. } => (0, column),
+                };
                 let entry = sums.entry(letter).or_insert((0.0, 0.0, 0.0));
-                entry.0 += column as f64;
-                entry.1 += row as f64;
+                entry.0 += x as f64;
+                entry.1 += y as f64;
                 entry.2 += 1.0;
             }
         }
@@ -173,6 +256,14 @@ impl Cell {
         if length < tech::GAT_A.value {
             return Err(format!("{name}: L = {} um is below {} ({} um)", self.unit.length, tech::GAT_A.name, tech::GAT_A.value as f64 / 1000.0));
         }
+        if width < tech::ACT_A.value {
+            return Err(format!(
+                "{name}: W = {} um per finger is below {} ({} um), the kit's least width",
+                self.unit.width,
+                tech::ACT_A.name,
+                tech::ACT_A.value as f64 / 1000.0
+            ));
+        }
         let contacted = tech::CNT_A.value + 2 * tech::CNT_C.value;
         if width < contacted {
             return Err(format!(
@@ -201,6 +292,24 @@ impl Cell {
         if self.rows.is_empty() {
             return Err(format!("{name}: no rows"));
         }
+        if let Style::Stacked { segments } = self.style {
+            self.validate_stack(segments, length)?;
+        } else {
+            self.validate_rows()?;
+        }
+
+        // COMMON CENTROID
+        if let Some((offset, a, b)) = self.worst_centroid_offset() {
+            if offset > 1e-9 {
+                return Err(format!("{name}: the centroids of {a} and {b} are {offset:.2} finger pitches apart"));
+            }
+        }
+        Ok(())
+    }
+
+    /// Rows of abutted fingers: dummies at both ends, equal lengths, an even count of each device a row.
+    fn validate_rows(&self) -> Result<(), String> {
+        let name = &self.name;
         for (row, pattern) in self.rows.iter().enumerate() {
             let row = row + 1;
             if let Some(letter) = pattern.chars().find(|letter| *letter != DUMMY && self.find(*letter).is_none()) {
@@ -236,11 +345,75 @@ impl Cell {
                 }
             }
         }
+        Ok(())
+    }
 
-        // COMMON CENTROID
-        if let Some((offset, a, b)) = self.worst_centroid_offset() {
-            if offset > 1e-9 {
-                return Err(format!("{name}: the centroids of {a} and {b} are {offset:.2} finger pitches apart"));
+    /// A stack: one pattern with a dummy row at each end, segments on the grid, and whole
+    /// fingers of each device.
+    fn validate_stack(&self, segments: usize, length: i64) -> Result<(), String> {
+        let name = &self.name;
+
+        // SEGMENTS
+        if segments == 0 {
+            return Err(format!("{name}: a stack needs at least one segment a finger"));
+        }
+        let segment = length / segments as i64;
+        if segment * segments as i64 != length || segment % tech::GRID != 0 {
+            return Err(format!(
+                "{name}: L = {} um in {segments} segments is not a whole number of {} nm grid steps a segment",
+                self.unit.length,
+                tech::GRID
+            ));
+        }
+        let tab = tech::CNT_A.value + 2 * tech::CNT_D.value;
+        if segment < tab {
+            return Err(format!(
+                "{name}: a segment of {} um is shorter than the tab of its gate contact ({} and {} need {} um)",
+                segment as f64 / 1000.0,
+                tech::CNT_A.name,
+                tech::CNT_D.name,
+                tab as f64 / 1000.0
+            ));
+        }
+
+        // STACK PATTERN
+        if self.rows.len() != 1 {
+            return Err(format!("{name}: a stack has one pattern, bottom row first, not {}", self.rows.len()));
+        }
+        let pattern = &self.rows[0];
+        if let Some(letter) = pattern.chars().find(|letter| *letter != DUMMY && self.find(*letter).is_none()) {
+            return Err(format!("{name}: stack '{pattern}' has the unknown letter '{letter}'"));
+        }
+        if !pattern.starts_with(DUMMY) || !pattern.ends_with(DUMMY) {
+            return Err(format!("{name}: stack '{pattern}' needs a dummy row {DUMMY} at each end"));
+        }
+        let inner = pattern.trim_matches(DUMMY);
+        if inner.is_empty() {
+            return Err(format!("{name}: stack '{pattern}' has no active row"));
+        }
+        if inner.contains(DUMMY) {
+            return Err(format!("{name}: stack '{pattern}' has a dummy between active rows"));
+        }
+
+        // WHOLE FINGERS
+        for device in &self.devices {
+            let count = pattern.chars().filter(|letter| *letter == device.letter).count();
+            if count == 0 || count % segments != 0 {
+                return Err(format!(
+                    "{name}: stack '{pattern}' holds {count} rows of {}, not a whole number of fingers of {segments} segments",
+                    device.letter
+                ));
+            }
+        }
+
+        // JOINTS APART FROM THE CELL'S NETS
+        for segment in self.segments().into_iter().filter(|segment| segment.letter != DUMMY) {
+            for net in [&segment.drain, &segment.source] {
+                let named = self.ports.contains(net) || self.devices.iter().any(|device| [&device.drain, &device.gate, &device.source].contains(&net));
+                let own = segment.position > 1 && net == &segment.drain || segment.position < segments && net == &segment.source;
+                if own && named {
+                    return Err(format!("{name}: the joint {net} between segments has the name of a net of the cell"));
+                }
             }
         }
         Ok(())
@@ -331,6 +504,64 @@ mod tests {
         assert!(error.contains("dummy finger D at each end"), "{error}");
         let error = pair("DABDBAD").validate().unwrap_err();
         assert!(error.contains("dummy between active fingers"), "{error}");
+    }
+
+    fn long_pair(pattern: &str, segments: usize) -> Cell {
+        let mut cell = Cell::new("pair", &["INP", "INN", "OUTP", "OUTN", "TAIL", "VDD"], "VDD", Mos::pmos(0.3, 100.0));
+        cell.device('A', Role::PairSide, ["OUTP", "INP", "TAIL"]);
+        cell.device('B', Role::PairSide, ["OUTN", "INN", "TAIL"]);
+        cell.row(pattern);
+        cell.stacked(segments)
+    }
+
+    #[test]
+    fn segments_run_from_drain_to_source_in_stack_order() {
+        let cell = long_pair("DABBAD", 2);
+        assert!(cell.validate().is_ok(), "{:?}", cell.validate());
+        let stack = cell.segments();
+        let names: Vec<&str> = stack.iter().map(|segment| segment.name.as_str()).collect();
+        assert_eq!(names, ["D1", "A1_1", "B1_1", "B1_2", "A1_2", "D2"]);
+        assert_eq!((stack[1].drain.as_str(), stack[1].source.as_str()), ("OUTP", "A1_1"));
+        assert_eq!((stack[4].drain.as_str(), stack[4].source.as_str()), ("A1_1", "TAIL"));
+        assert_eq!((stack[0].drain.as_str(), stack[0].gate.as_str(), stack[0].source.as_str()), ("VDD", "VDD", "VDD"));
+        assert_eq!(cell.centroids()[0].y, cell.centroids()[1].y);
+    }
+
+    #[test]
+    fn broken_stacks_fail() {
+        for (pattern, segments, reason) in [
+            ("DABBAD", 3, "not a whole number of 5 nm grid steps"),
+            ("DAABBD", 1, "centroids of A and B are 2.00"),
+            ("DABBA", 2, "dummy row D at each end"),
+            ("DABDBAD", 2, "dummy between active rows"),
+            ("DABBBAD", 2, "holds 3 rows of B"),
+            ("DAXXAD", 2, "unknown letter 'X'"),
+        ] {
+            let error = long_pair(pattern, segments).validate().unwrap_err();
+            assert!(error.contains(reason), "{pattern} in {segments}: {error}");
+        }
+        let mut cell = long_pair("DABBAD", 2);
+        cell.rows.push("DABBAD".to_string());
+        assert!(cell.validate().unwrap_err().contains("one pattern"));
+        let mut cell = long_pair("DABBAD", 2);
+        cell.unit = Mos::pmos(0.3, 0.58);
+        assert!(cell.validate().unwrap_err().contains("shorter than the tab of its gate contact"));
+        let mut cell = long_pair("DABBAD", 2);
+        cell.devices[0].source = "A1_1".to_string();
+        assert!(cell.validate().unwrap_err().contains("the joint A1_1 between segments has the name of a net"));
+    }
+
+    #[test]
+    fn narrow_pmos_unit_fails() {
+        let mut cell = long_pair("DABBAD", 2);
+        cell.unit = Mos::pmos(0.1, 100.0);
+        let error = cell.validate().unwrap_err();
+        assert!(error.contains("W = 0.1 um per finger is below Act.a (0.15 um), the kit's least width"), "{error}");
+        cell.unit = Mos::pmos(0.15, 100.0);
+        let error = cell.validate().unwrap_err();
+        assert!(error.contains("no room for a contact"), "{error}");
+        cell.unit = Mos::pmos(0.3, 100.0);
+        assert!(cell.validate().is_ok());
     }
 
     #[test]

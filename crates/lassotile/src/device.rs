@@ -127,6 +127,133 @@ pub fn mos_row(row: &TiledRow, unit: &Mos, y0: i64) -> Result<DrawnRow, String> 
     Ok(DrawnRow { drawing, activ, strips, gates, poly_bottom })
 }
 
+// LONG ROW
+
+/// The Metal1 around a Via1 on a line: V1.c at the sides, V1.c1 at the ends.
+pub const LINE_VIA_PAD: (i64, i64) = (tech::V1_A.value + 2 * tech::V1_C1.value, tech::V1_A.value + 2 * tech::V1_C.value);
+
+/// Sizes of a row of one long finger, with its gate contact on a poly tab above the Activ.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct LongRowGeometry {
+    pub width: i64,
+    pub length: i64,
+    /// Activ length: the finger and a contacted strip at each end.
+    pub activ_length: i64,
+    /// Height of the strip lines' centre above the Activ's bottom.
+    pub strip_y: i64,
+    /// Height of the gate contact's bottom above the Activ's top.
+    pub gate_gap: i64,
+    /// Height of the gate line's centre above the Activ's bottom.
+    pub gate_y: i64,
+    /// Least centre-to-centre distance of two stacked rows.
+    pub pitch: i64,
+    /// Highest point of the tab's poly above the Activ's bottom.
+    pub tab_top: i64,
+    /// Lowest Metal1 of the row above the Activ's bottom, at a via of its strip lines.
+    pub metal_bottom: i64,
+    /// Highest Metal1 of the row above the Activ's bottom, at a via of its gate line.
+    pub metal_top: i64,
+}
+
+impl LongRowGeometry {
+    /// The row of one finger W by L, in database units.
+    pub fn new(width: i64, length: i64) -> LongRowGeometry {
+        let (count, first) = contacts(width, tech::CNT_C.value);
+        let step = tech::CNT_A.value + tech::CNT_B.value;
+        let strip_y = first + (count * step - tech::CNT_B.value) / 2;
+        let strip_y = tech::snap_down(strip_y);
+        let half_line = tech::CNT_A.value / 2;
+        let half_via = LINE_VIA_PAD.1 / 2;
+
+        // One contact has its strip line flush with it, several a vertical pad with endcaps.
+        let pad_top = if count == 1 { first + tech::CNT_A.value } else { first + count * step - tech::CNT_B.value + tech::M1_C1.value };
+        let pad_bottom = if count == 1 { first } else { first - tech::M1_C1.value };
+        let strip_metal_top = pad_top.max(strip_y + half_via);
+        let metal_bottom = pad_bottom.min(strip_y - half_via);
+
+        // GATE CONTACT ON THE TAB
+        let gate_gap = tech::CNT_E.value.max(strip_metal_top + tech::M1_B.value - width);
+        let gate_y = width + gate_gap + half_line;
+        let tab_top = width + gate_gap + tech::CNT_A.value + tech::CNT_D.value;
+        let metal_top = gate_y + half_via;
+
+        // PITCH
+        // Poly: the tab, Gat.b and the next row's Gat.c. Metal1: the gate via, M1.b and the next row's strip via.
+        let poly_pitch = tab_top + tech::GAT_B.value + tech::GAT_C.value;
+        let metal_pitch = metal_top + tech::M1_B.value - metal_bottom;
+        LongRowGeometry {
+            width,
+            length,
+            activ_length: 2 * END_STRIP + length,
+            strip_y,
+            gate_gap,
+            gate_y,
+            pitch: poly_pitch.max(metal_pitch).max(width + tech::ACT_B.value),
+            tab_top,
+            metal_bottom,
+            metal_top,
+        }
+    }
+}
+
+/// A drawn long row: the strips' contacted ends with their Metal1 pads, and the gate contact on
+/// a poly tab at the finger's left end with its Metal1 pad.
+#[derive(Clone, Debug)]
+pub struct LongRow {
+    pub drawing: Drawing,
+    pub activ: Rect,
+    /// Poly over the Activ.
+    pub gate: Rect,
+    pub left_pad: Rect,
+    pub right_pad: Rect,
+    pub gate_pad: Rect,
+}
+
+/// Draw a row of one long finger with its Activ spanning x from 0 and y from y0.
+pub fn long_row(geometry: &LongRowGeometry, y0: i64, left: &str, gate: &str, right: &str) -> LongRow {
+    let LongRowGeometry { width, length, activ_length, gate_gap, .. } = *geometry;
+    let mut drawing = Drawing::default();
+
+    // ACTIV AND GATE
+    let activ = Rect::new(0, y0, activ_length, y0 + width);
+    drawing.add(Layer::Activ, activ);
+    let channel = Rect::new(END_STRIP, y0, END_STRIP + length, y0 + width);
+    drawing.add_net(Layer::GatPoly, Rect::new(channel.x0, y0 - tech::GAT_C.value, channel.x1, y0 + width + tech::GAT_C.value), gate);
+    let tab_width = tech::CNT_A.value + 2 * tech::CNT_D.value;
+    drawing.add_net(Layer::GatPoly, Rect::new(channel.x0, y0 + width, channel.x0 + tab_width, y0 + geometry.tab_top), gate);
+
+    // GATE CONTACT AND PAD
+    let contact = Rect::new(
+        channel.x0 + tech::CNT_D.value,
+        y0 + width + gate_gap,
+        channel.x0 + tech::CNT_D.value + tech::CNT_A.value,
+        y0 + width + gate_gap + tech::CNT_A.value,
+    );
+    drawing.add_net(Layer::Cont, contact, gate);
+    let gate_pad = Rect::new(contact.x0 - tech::M1_C1.value, contact.y0, contact.x1 + tech::M1_C1.value, contact.y1);
+    drawing.add_net(Layer::Metal1, gate_pad, gate);
+
+    // STRIP CONTACTS AND PADS
+    let (count, first) = contacts(width, tech::CNT_C.value);
+    let step = tech::CNT_A.value + tech::CNT_B.value;
+    let mut pads = Vec::with_capacity(2);
+    for (x0, net) in [(tech::CNT_C.value, left), (activ_length - tech::CNT_C.value - tech::CNT_A.value, right)] {
+        for index in 0..count {
+            let y = y0 + first + index * step;
+            drawing.add_net(Layer::Cont, Rect::new(x0, y, x0 + tech::CNT_A.value, y + tech::CNT_A.value), net);
+        }
+        let top = y0 + first + count * step - tech::CNT_B.value;
+        let pad = if count == 1 {
+            Rect::new(x0 - tech::M1_C1.value, y0 + first, x0 + tech::CNT_A.value + tech::M1_C1.value, top)
+        } else {
+            Rect::new(x0, y0 + first - tech::M1_C1.value, x0 + tech::CNT_A.value, top + tech::M1_C1.value)
+        };
+        drawing.add_net(Layer::Metal1, pad, net);
+        pads.push(pad);
+    }
+    LongRow { drawing, activ, gate: channel, left_pad: pads[0], right_pad: pads[1], gate_pad }
+}
+
 // TAPS
 
 /// A tap strip from x0 to x1 with its Activ bottom at y0: a substrate tie (p+ in the

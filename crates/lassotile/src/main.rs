@@ -7,6 +7,8 @@ const USAGE: &str = "usage:
   lassotile build NAME [--kit KIT] [--out FOLDER]   netlist, GDS, LEF and report of a cell,
                                                     or netlist and report of a block
   lassotile list                                    the registered cells, then the blocks
+  lassotile rows BLOCK [--out FOLDER]               each group's footprint in abutted rows and in
+                                                    stacks; --out writes the stacks' views
   lassotile size slicer [--candidate NAME] [--facts FILE] [--capacitance-pf C] [--tau-ms TAU]
                                                     currents, pair areas, mirror margins and leakage of
                                                     starting_point, pmos_pair, fixed_replica or
@@ -50,6 +52,24 @@ fn run(arguments: &[String]) -> Result<(), String> {
             write(&cell, &built, Path::new(&out))?;
             println!("{name}.area_um2 = {:.4}", built.area_um2);
             println!("{name}.gate_width_um = {:.3}", built.gate_width_um);
+            Ok(())
+        }
+        Some("rows") => {
+            let name = arguments.get(1).ok_or(USAGE)?;
+            let block = cells::find_block(name)?;
+            block.validate()?;
+            if let Some(flag) = arguments.get(2) {
+                let out = match (flag.as_str(), arguments.get(3)) {
+                    ("--out", Some(out)) => out,
+                    _ => return Err(format!("unknown option {flag}\n{USAGE}")),
+                };
+                for group in &block.groups {
+                    for part in block::stacks(group)? {
+                        write(&part, &build(&part, tech::KIT)?, Path::new(out))?;
+                    }
+                }
+            }
+            print!("{}", block::row_report(&block)?);
             Ok(())
         }
         Some("size") => {

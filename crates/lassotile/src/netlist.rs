@@ -1,7 +1,7 @@
 //! The SPICE writer: one subcircuit a cell or block, in the kit's model names.
 
 use crate::block::{Block, CAPACITOR_MODEL};
-use crate::cell::{Cell, DUMMY};
+use crate::cell::{Cell, Style, DUMMY};
 use crate::tech;
 use crate::tiler::TiledRow;
 
@@ -51,6 +51,9 @@ pub fn write_block(block: &Block, source: &str) -> Result<String, String> {
 /// The instance lines of a cell's matched devices, then of its dummies, each name after X
 /// starting with the prefix.
 fn push_devices(text: &mut String, cell: &Cell, rows: &[TiledRow], prefix: &str) -> Result<(), String> {
+    if let Style::Stacked { segments } = cell.style {
+        return push_segments(text, cell, segments, prefix);
+    }
     let width = tech::from_um(cell.unit.width)?;
     let length = micrometres(tech::from_um(cell.unit.length)?);
     let model = cell.unit.model();
@@ -84,6 +87,31 @@ fn push_devices(text: &mut String, cell: &Cell, rows: &[TiledRow], prefix: &str)
                 micrometres(width)
             ));
         }
+    }
+    Ok(())
+}
+
+/// One instance a segment of a stacked cell, the matched devices' segments first in the order
+/// of the devices, then the dummies. The nets between segments are named by Cell::segments.
+fn push_segments(text: &mut String, cell: &Cell, segments: usize, prefix: &str) -> Result<(), String> {
+    let width = micrometres(tech::from_um(cell.unit.width)?);
+    let length = micrometres(tech::from_um(cell.unit.length)? / segments as i64);
+    let model = cell.unit.model();
+    let stack = cell.segments();
+    let mut ordered: Vec<_> = stack.iter().filter(|segment| segment.letter != DUMMY).collect();
+    // A stable sort keeps each device's segments in stack order, finger by finger.
+    ordered.sort_by_key(|segment| cell.devices.iter().position(|device| device.letter == segment.letter));
+    ordered.extend(stack.iter().filter(|segment| segment.letter == DUMMY));
+    for segment in ordered {
+        let net = |name: &String| if cell.ports.contains(name) { name.clone() } else { format!("{prefix}{name}") };
+        text.push_str(&format!(
+            "X{prefix}{} {} {} {} {} {model} w={width}u l={length}u ng=1\n",
+            segment.name,
+            net(&segment.drain),
+            net(&segment.gate),
+            net(&segment.source),
+            cell.bulk
+        ));
     }
     Ok(())
 }

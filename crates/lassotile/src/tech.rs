@@ -177,6 +177,7 @@ rules! {
     M1_D "M1.d" 90_000;     // min Metal1 area, in square database units
     V1_A "V1.a" 190;        // Via1 width
     V1_B "V1.b" 220;        // min Via1 space
+    V1_C "V1.c" 10;         // min Metal1 enclosure of Via1
     V1_C1 "V1.c1" 50;       // min Metal1 endcap enclosure of Via1
     M2_A "M2.a" 200;        // min Metal2 width
     M2_B "M2.b" 210;        // min Metal2 space
@@ -193,6 +194,7 @@ rules! {
     TV1_D "TV1.d" 420;      // min TopMetal1 enclosure of TopVia1
     TM1_A "TM1.a" 1640;     // min TopMetal1 width
     TM1_B "TM1.b" 1640;     // min TopMetal1 space
+    LU_A "LU.a" 20000;      // max space from P+Activ in NWell to a well tie
     LU_B "LU.b" 20000;      // max space from N+Activ in PWell to a substrate tie
 }
 

@@ -1,6 +1,6 @@
 //! Rows of fingers from a pattern string: which net each diffusion strip carries.
 
-use crate::cell::{Cell, DUMMY};
+use crate::cell::{Cell, Style, DUMMY};
 
 /// One finger after tiling, with the nets of its gate and of the strips on either side.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -22,6 +22,9 @@ pub struct TiledRow {
 /// Tile every row of a cell after checking its description.
 pub fn tile(cell: &Cell) -> Result<Vec<TiledRow>, String> {
     cell.validate()?;
+    if let Style::Stacked { .. } = cell.style {
+        return Ok(tile_stack(cell));
+    }
     cell.rows
         .iter()
         .enumerate()
@@ -81,6 +84,26 @@ fn tile_row(cell: &Cell, number: usize, pattern: &str) -> Result<TiledRow, Strin
         })
         .collect();
     Ok(TiledRow { pattern: pattern.to_string(), fingers, strips })
+}
+
+/// One row of one finger a segment, bottom row first. Odd segments have their drain on the
+/// left and even ones on the right, so that two segments in a row of the finger meet on one side.
+fn tile_stack(cell: &Cell) -> Vec<TiledRow> {
+    cell.segments()
+        .into_iter()
+        .map(|segment| {
+            let (left, right) = if segment.position % 2 == 1 {
+                (segment.drain, segment.source)
+            } else {
+                (segment.source, segment.drain)
+            };
+            TiledRow {
+                pattern: segment.letter.to_string(),
+                fingers: vec![Finger { letter: segment.letter, gate: segment.gate, left: left.clone(), right: right.clone() }],
+                strips: vec![left, right],
+            }
+        })
+        .collect()
 }
 
 fn assign(cell: &Cell, letters: &[char], source_first: bool) -> Result<Vec<String>, String> {
