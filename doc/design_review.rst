@@ -352,3 +352,11 @@ We ran two small device decks with ngspice 45 and the kit's models, in a scratch
      - drain and gate current of a 10/10 um pmos at Vsg = 0 and 0.6 V across it, at ss -40 C (C2)
 
 The same leak deck at tt and ff did not finish within two minutes and was stopped, so we have no figure for those corners. The short Python scripts behind the figures marked (script), a cycle average of the log-law wave under the tanh law (C1) and the first-order and tanh responses of a 500 ms filter (C3), were kept in the same scratch folder and are not in the repository either. The stimulus code of the study's first step computes the cycle means again, with tests against hand values.
+
+Findings of the plan's fourth review round
+------------------------------------------
+
+The plan's fourth review round, on the area of the slicer, adds R25 to R29. The release 0.1 step of pmos and long-channel rows answers R25 and the row part of R28. The others wait for the area step and the offset benches.
+
+- R25, no finger longer than the capacitor fits in the block. Run and passing. The stacked row style draws a longer device as series segments, each a device of the netlist (README, section "Long-channel stacks"). The test ``router::tests::long_stacks_keep_their_pitch_span_and_centroid`` holds mirror_long and pair_long_pmos within 70 um, and ``router::tests::row_longer_than_the_span_is_refused`` refuses a stack of 70.005 um.
+- R28, in part. Run and passing for the rows. The first test above asserts a row pitch of at most 1.2 um and the longest row on the tiled geometry, and the drawn pitch is 1.03 um. The area and share checks wait for the area step.
