@@ -244,10 +244,10 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
 
 ## CI
 
-.ci/run installs numpy, pytest, spicelib and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone with an empty HOME and the run held to 2 cores by taskset, `make test` took 3088 s, 51 min 28 s, and the whole CI run about 52 minutes. The build, the Rust and Python tests, the facts check and `signoff run signoff/primitives.toml` took 76 s together.
+.ci/run installs numpy, pytest, spicelib and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone of commit 3fb3ab0 with an empty HOME and the run held to 2 cores by taskset, `make test` took 3138 s, 52 min 18 s, and the whole CI run 3154 s, which leaves about 7 of the 60 minutes that CI may take. The build, the Rust and Python tests, the facts check and `signoff run signoff/primitives.toml` with its ten cells took 94 s together.
 
-- `signoff run signoff/slicer.toml` took 36 min 8 s. Its spec check ran 232 bench points in 2137 s, and its fault check 30 s. doc/slicer_study.rst, section "Time on 2 cores", gives each bench's time against the plan's allowance.
-- The comparator study took the rest, 182 s for the sixteen points of `comparator_study.py corners` and 634 s for the 120 mismatch samples of `comparator_study.py floor`, each with two jobs.
+- `signoff run signoff/slicer.toml` took 38 min 22 s. Its spec check ran 232 bench points in 2273 s, and its fault check 29 s. doc/slicer_study.rst, section "Time on 2 cores", gives each bench's time against the plan's allowance from an earlier run.
+- The comparator study took the rest, 156 s for the sixteen points of `comparator_study.py corners` and 567 s for the 120 mismatch samples of `comparator_study.py floor`, each with two jobs.
 
 ## Repository
 
