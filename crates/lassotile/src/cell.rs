@@ -554,12 +554,14 @@ mod tests {
     #[test]
     fn narrow_pmos_unit_fails() {
         let mut cell = long_pair("DABBAD", 2);
-        cell.unit = Mos::pmos(0.1, 100.0);
+        cell.unit = Mos::pmos(0.145, 100.0);
         let error = cell.validate().unwrap_err();
-        assert!(error.contains("W = 0.1 um per finger is below Act.a (0.15 um), the kit's least width"), "{error}");
-        cell.unit = Mos::pmos(0.15, 100.0);
-        let error = cell.validate().unwrap_err();
-        assert!(error.contains("no room for a contact"), "{error}");
+        assert!(error.contains("W = 0.145 um per finger is below Act.a (0.15 um), the kit's least width"), "{error}");
+        for width in [0.15, 0.295] {
+            cell.unit = Mos::pmos(width, 100.0);
+            let error = cell.validate().unwrap_err();
+            assert!(error.contains("no room for a contact"), "{width}: {error}");
+        }
         cell.unit = Mos::pmos(0.3, 100.0);
         assert!(cell.validate().is_ok());
     }

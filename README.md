@@ -66,7 +66,7 @@ We worked the area of mirror_long by hand from the rules, and the test `router::
 | `router::tests::long_stacks_keep_their_pitch_span_and_centroid` | mirror_long and pair_long_pmos as tiled and placed: every pitch at most 1.2 um, no row or stack wider than 70 um, and the gate centroids of A and B within one grid step |
 | `router::tests::row_longer_than_the_span_is_refused` | a stack of 70.000 um is drawn, one of 70.005 um and one of 100 um segments are refused |
 | `router::tests::stack_beyond_the_tap_distance_is_refused` | 18 rows take one tap strip, 22 and 38 rows two, and 42 rows are refused |
-| `cell::tests::narrow_pmos_unit_fails` | a pmos finger of 0.1 um is below Act.a, and one of 0.15 um has no room for a contact |
+| `cell::tests::narrow_pmos_unit_fails` | a pmos finger of 0.145 um is below Act.a, and fingers of 0.15 um and 0.295 um have no room for a contact, which needs 0.3 um |
 | `cell::tests::broken_stacks_fail` | off-grid segments, unequal centroids, missing and inner dummies, a part of a finger, an unknown letter, a second pattern, a short segment and a joint named like a net |
 
 We also ran `lassotile rows slicer --out build/rows` and signoff on the 45 stacks that it wrote, in a scratch configuration that CI does not run. Every stack passed DRC, LVS, LEF and pex, among them stacks with a second tap strip and fingers from 0.3 um to 2 um wide.
