@@ -2,7 +2,7 @@ CELLS := pair_s pair_m pair_l mirror_s mirror_m mirror_l pair_pmos_m mirror_pmos
 BLOCKS := slicer comparator
 LASSOTILE := target/release/lassotile
 
-.PHONY: all generator test facts facts-check size clean
+.PHONY: all generator test pulses-ss-cold pulses-ff-hot facts facts-check size clean
 
 # VIEWS OF EVERY CELL
 all: generator
@@ -12,7 +12,10 @@ generator:
 	cargo build --release --locked
 
 # UNIT TESTS, SIGN-OFF, COMPARATOR STUDY, FIGURES AGAINST A SECOND SOURCE
+# The pulses bench's hand check reads the sign-off run and a free run at the same point.
+HAND_POINT := --corner tt --samples 0 --at freq=200 --at level=0.4 --at shape=0
 PULSES_HAND_RUN := build/signoff/slicer/spec/pulses/tt_freq_200_level_0.4_shape_0/run.log
+FREE_RUN := build/free_run/spec/free_run/tt_freq_200.0_level_0.4_shape_0.0/run.log
 
 test: all
 	cargo test --release --locked
@@ -21,7 +24,8 @@ test: all
 	$(MAKE) --no-print-directory facts-check
 	signoff run signoff/primitives.toml
 	signoff run signoff/slicer.toml
-	python3 python/pulses.py hand $(PULSES_HAND_RUN) --level 0.4 --shape 0
+	signoff sim signoff/slicer.toml free_run $(HAND_POINT) -j 1 --out build/free_run
+	python3 python/pulses.py hand $(PULSES_HAND_RUN) $(FREE_RUN) --level 0.4 --shape 0
 	python3 python/comparator_study.py hand
 	python3 python/comparator_study.py headroom
 	python3 python/comparator_study.py corners --jobs 2
@@ -31,6 +35,23 @@ test: all
 	python3 python/gate_width.py $(CELLS)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# PULSES UNDER MISMATCH, OUTSIDE CI
+# Two listed misses over CI's 40 seeds, each about 4 minutes on 8 cores. The 10 kHz sine at 0.8 V
+# at ss_cold loses cycles (R43), and the 10 kHz sawtooth at 0.8 V at ff_hot switches slowly
+# (R49). signoff sim fails when a row misses, so make goes on to print the misses.
+PULSES_SS_COLD := --corner ss_cold --samples 40 --at freq=10000 --at level=0.8 --at shape=0
+PULSES_FF_HOT := --corner ff_hot --samples 40 --at freq=10000 --at level=0.8 --at shape=2
+COUNT_ROWS := pulse_count_mismatch pulse_count_python_mismatch
+
+pulses-ss-cold: all
+	-signoff sim signoff/slicer.toml pulses $(PULSES_SS_COLD) --out build/pulses_ss_cold
+	python3 python/pulses.py misses build/pulses_ss_cold/spec/values.csv $(COUNT_ROWS)
+
+pulses-ff-hot: all
+	-signoff sim signoff/slicer.toml pulses $(PULSES_FF_HOT) --out build/pulses_ff_hot
+	python3 python/pulses.py misses build/pulses_ff_hot/spec/values.csv $(COUNT_ROWS)
+	python3 python/pulses.py switching build/pulses_ff_hot/spec/pulses
 
 # PROCESS FACTS FROM THE KIT'S MODELS
 facts:

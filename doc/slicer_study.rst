@@ -14,7 +14,7 @@ benches/slicer/pulses.sp drives IN with the log-law source of benches/slicer/sti
 - **First measured cycle.** The run stops after one cycle that begins once R and the comparator have followed the wave's first step, 0.2 of a period after the release or 2 ms where that is less than two periods. REF's drift over that cycle decides the next step.
 - **Restart.** Where REF drifted by 0.5 mV or more, REF lay off its periodic level. The control script holds REF through 100 uS for 2% of a period at the level that a first-order estimate gives, measures one more cycle, and holds REF once more at the level that a secant through both cycles gives. Where REF drifted less, the same run goes on, and a nominal run counts from the measured cycle's start. A mismatch sample counts a later cycle, since its noise must be placed before its window.
 - **Window.** The window is one whole cycle. It opens in the middle of the first low phase of OUT after the last hold, where no edge is near, so that a small shift of an edge cannot move it across the window's boundary.
-- **Counters.** benches/slicer/pulses_count.inc counts with ngspice's ``meas`` and prints miscount. python/pulses.py reads the run's raw file with spicelib's RawRead, finds the window by the same rule and prints miscount_py. Both count abs(rising edges - 1) + abs(falling edges - 1), plus one for each pulse between two edges in the window that is narrower than 5% of the period.
+- **Counters.** benches/slicer/pulses_count.inc counts with ngspice's ``meas`` and prints miscount. python/pulses.py reads the run's raw file with spicelib's RawRead, finds the window by the same rule and prints miscount_py. Both count rising and falling edges at 10%, 50% and 90% of VDD (R38). At each level they add abs(rising edges - 1) + abs(falling edges - 1), plus one for each pulse between two edges in the window that is narrower than 5% of the period, and miscount is the sum over the three levels. OUT's pull-up is current-limited, about 24 nA into 50 fF or 0.48 V/us, so a glitch on the second stage shorter than about 1.2 us stays below mid-rail while a gate with a lower threshold still sees it.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ benches/slicer/pulses.sp drives IN with the log-law source of benches/slicer/sti
    * - Figure
      - Meaning
    * - miscount, miscount_py
-     - missed or extra edges in the window and pulses under 5% of the period, from the two counters
+     - missed or extra edges in the window and pulses under 5% of the period at the three levels, from the two counters
    * - ref_average_mv, ref_shift_mv
      - REF's average over the window, and that average less IN's
    * - ref_drift_mv
@@ -93,7 +93,27 @@ At 1 kHz and 10 kHz REF drifted by at most 0.294 mV over the first measured cycl
 
 The first hold alone left REF drifting by 0.4 mV to 0.8 mV a cycle at 200 Hz at tt, because the large-signal tau of 3.2 ms to 3.8 ms there is shorter than the one that sets how a start error decays. The second hold takes the decay from a secant through the two measured cycles, and brings the drift to the figures above (scratch runs before and after the second hold).
 
-We compare REF's average with a hand figure at one point. A linear filter holds REF's average at IN's cycle mean plus its DC offset. For the 200 Hz sine at 0.4 V at tt the mean is 400 mV - 6.483 mV (python/stimulus.py), and with ref_dc_mv of 0.259 mV the hand figure is 393.776 mV. The bench gives 394.218 mV, 0.44 mV higher. ``python3 python/pulses.py hand`` checks this point after the sign-off run and fails beyond 1 mV, which a mean of the wrong sign or twice its size would exceed by far. The rest is what the OTA's odd law rectifies from the wave's larger negative excursion. doc/design_review.rst, case C1, puts that near 0.4 mV for the sine under an ideal tanh law.
+We compare REF's average with a hand figure and a second simulation at one point, the 200 Hz sine at 0.4 V at tt (R42). The hand figure holds REF constant over one cycle of the log-law wave and solves the filter's large-signal law for a zero mean current. The law is the sum of the two input pairs' laws, each tail current times tanh((IN - REF) / (2 n UT)), with n from the process facts and the tails from an operating point with IN at the level. The DC offset of that operating point is added. The second simulation, benches/slicer/free_run.sp, runs the same slicer with nothing held for 10 cycles, 10.6 times the filter's tau at tt, and gives REF's average over its last cycle. ``make test`` runs it through ``signoff sim`` after the sign-off run, and ``python3 python/pulses.py hand`` compares the three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at the hand point
+     - Value (mV)
+   * - IN's cycle mean
+     - 393.517
+   * - rectification shift of the tanh law, tails of 1.995 nA pmos and 1.996 nA nmos
+     - +0.476
+   * - DC offset with IN at 0.4 V
+     - +0.260
+   * - hand figure
+     - 394.253
+   * - free run, last of 10 cycles, moved -0.0038 mV from the cycle before
+     - 394.196
+   * - bench's window average
+     - 394.218
+
+The bench lies 0.035 mV below the hand figure and 0.022 mV above the free run. The check fails beyond half the rectification shift, 0.238 mV. That allows for REF's ripple over the cycle, which cut the shift by about 5% in a scratch integration of the same law with tau = 4.7 ms, and for the slope factor, which moves the shift by about 6% between n = 1.22 and 1.30. A filter with no rectification, or a REF that followed a cycle mean of the wrong sign or twice its size, misses by 0.48 mV, 13 mV and 6.5 mV. The earlier check took the DC offset with IN at the cycle mean, so its hand figure was REF's operating point and it compared REF with itself.
 
 Mismatch and noise
 ------------------
@@ -102,7 +122,9 @@ pulse_count_mismatch runs the 200 Hz sine at 0.4 V and 0.8 V over 40 fixed-seed 
 
 The plan and the issue name a trrandom source for the noise. We measured that a trrandom source sets a breakpoint at every step from the start of the run to its end, and that ngspice's alter of its step at a stop did not take effect, while its amplitude did. In 5 us steps it cost 4.4 time points a step, about 50 s of one core for a sample. The bench therefore builds a piecewise-linear source of 5 us steps in the windows only, each step a gaussian value drawn by ngspice's sgauss, whose generator starts from the run's seed. A run repeats exactly, as trrandom's would, and its noise sets no breakpoint outside the windows.
 
-All 80 samples count every edge with both counters, with 108 to 146 noise steps a sample. REF drifts by -0.027 mV to -0.011 mV over the counted cycle, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point.
+All 80 samples count every edge at the three levels with both counters, with 108 to 146 noise steps a sample. The project row pulse_count_python_mismatch holds the Python count of the same runs, which was printed and judged by nothing before (R40). REF drifts by -0.027 mV to -0.011 mV over the counted cycle, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point.
+
+Two cases outside CI run the same bench over CI's 40 seeds at 10 kHz and 0.8 V, each in about 4 minutes on 8 cores. ``make pulses-ss-cold`` runs the sine at ss_cold, where 7 samples lose the counted cycle (R43). ``make pulses-ff-hot`` runs the sawtooth at ff_hot, where OUT's switching time reaches 5.03 us and sample 30 makes only runts (R49). Both stand on signoff/pending with their figures, and doc/design_review.rst gives them in full.
 
 Planted fault
 -------------

@@ -313,11 +313,13 @@ let noise_steps = steps
 stop when time = $&run_end
 resume
 write pulses.raw v(out) v(in) v(ref)
-echo "count plan: period $&pulse_period cycles $&pulse_cycles after $&count_after threshold $&pulse_threshold"
+echo "count plan: period $&pulse_period cycles $&pulse_cycles after $&count_after levels $&switch_low $&pulse_threshold $&switch_high"
 set count_period = "$&pulse_period"
 set count_cycles = "$&pulse_cycles"
 set count_after = "$&count_after"
-set count_threshold = "$&pulse_threshold"
+set count_low = "$&switch_low"
+set count_middle = "$&pulse_threshold"
+set count_high = "$&switch_high"
 .include pulses_count.inc
 
 * REF IN THE WINDOW

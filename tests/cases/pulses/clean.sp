@@ -9,8 +9,10 @@ write pulses.raw v(out)
 set count_period = 1e-3
 set count_cycles = 1
 set count_after = 0.5e-3
-set count_threshold = 0.6
-echo "count plan: period $count_period cycles $count_cycles after $count_after threshold $count_threshold"
+set count_low = 0.12
+set count_middle = 0.6
+set count_high = 1.08
+echo "count plan: period $count_period cycles $count_cycles after $count_after levels $count_low $count_middle $count_high"
 .include ../../../benches/slicer/pulses_count.inc
 .endc
 .end

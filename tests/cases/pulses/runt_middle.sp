@@ -1,0 +1,18 @@
+* edge counter case: a runt over the middle level
+* The clean wave with a 2 us runt to 0.66 V at 1.9 ms. It crosses the low and middle levels, not the high one.
+VOUT out 0 pwl(0 0 0.249m 0 0.251m 1.2 0.749m 1.2 0.751m 0 1.249m 0 1.251m 1.2 1.749m 1.2 1.751m 0 1.9m 0 1.901m 0.66 1.902m 0
++ 2.249m 0 2.251m 1.2 2.749m 1.2 2.751m 0 3.249m 0 3.251m 1.2 3.5m 1.2)
+.control
+set num_threads=1
+tran 0.1u 3.5m
+write pulses.raw v(out)
+set count_period = 1e-3
+set count_cycles = 1
+set count_after = 0.5e-3
+set count_low = 0.12
+set count_middle = 0.6
+set count_high = 1.08
+echo "count plan: period $count_period cycles $count_cycles after $count_after levels $count_low $count_middle $count_high"
+.include ../../../benches/slicer/pulses_count.inc
+.endc
+.end
