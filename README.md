@@ -245,10 +245,12 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
 
 ## CI
 
-.ci/run installs numpy, pytest, spicelib and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone of commit 3fb3ab0 with an empty HOME and the run held to 2 cores by taskset, `make test` took 3138 s, 52 min 18 s, and the whole CI run 3154 s, which leaves about 7 of the 60 minutes that CI may take. The build, the Rust and Python tests, the facts check and `signoff run signoff/primitives.toml` with its ten cells took 94 s together.
+.ci/run installs numpy, pytest, spicelib and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone of commit 01098f1 with an empty HOME and the run held to 2 cores by taskset, `make test` took 2815 s, 46 min 55 s, and the whole CI run 2819 s, which leaves about 13 of the 60 minutes that CI may take. Another CI run of the same commit shared the machine on six other cores for its first 26 minutes.
 
-- `signoff run signoff/slicer.toml` took 38 min 22 s. Its spec check ran 232 bench points in 2273 s, and its fault check 29 s. doc/slicer_study.rst, section "Time on 2 cores", gives each bench's time against the plan's allowance from an earlier run.
-- The comparator study took the rest, 156 s for the sixteen points of `comparator_study.py corners` and 567 s for the 120 mismatch samples of `comparator_study.py floor`, each with two jobs.
+- `signoff run signoff/slicer.toml` ran 232 bench points in its spec check in 1973 s, and its fault check took 24 s. An earlier run on 2 cores, of commit 3fb3ab0 before the three-level count, took 2273 s for the same spec check, so the three-level count did not lengthen it. doc/slicer_study.rst, section "Time on 2 cores", gives each bench's time against the plan's allowance from an earlier run.
+- The hand check's free run took about 35 s.
+- The comparator study took 671 s, 124 s for the sixteen points of `comparator_study.py corners` and 529 s for the 120 mismatch samples of `comparator_study.py floor`, each with two jobs.
+- The build, the Rust and Python tests, the facts check, `signoff run signoff/primitives.toml` with its ten cells and the hand check took the remaining 147 s.
 
 ## Repository
 
