@@ -49,6 +49,14 @@ def read_output(path):
     return time, out
 
 
+def read_log(path):
+    """Return the text of a run log, or raise where there is none."""
+    try:
+        return Path(path).read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise PulsesError(f"{path}: no such log") from None
+
+
 def read_plan(text, where):
     """Return period, cycles, window start bound and the three levels from the line that the bench echoes."""
     found = PLAN.findall(text)
@@ -144,10 +152,7 @@ def count_run(folder):
     """Return the lines that the edge counter prints for one run folder."""
     folder = Path(folder)
     log = folder / LOG
-    try:
-        text = log.read_text(encoding="utf-8", errors="replace")
-    except FileNotFoundError:
-        raise PulsesError(f"{log}: no such log") from None
+    text = read_log(log)
     period, cycles, after, levels = read_plan(text, log)
     time, out = read_output(folder / RAW)
     missed, counts, start, stop = miscount(time, out, period, cycles, after, levels)
@@ -220,12 +225,7 @@ def hand_average_mv(level, shape, offset_mv, tails, slopes, celsius=HAND_CELSIUS
 
 def log_figures(path, names):
     """Return the named figures of a run log, each finite, or raise."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8", errors="replace")
-    except FileNotFoundError:
-        raise PulsesError(f"{path}: no such log") from None
-    figures = read_figures(text)
+    figures = read_figures(read_log(path))
     missing = [name for name in names if name not in figures]
     if missing:
         raise PulsesError(f"{path}: the run printed no {', '.join(missing)}")
@@ -322,11 +322,7 @@ def switching(folder, limit):
     times, failed = [], []
     for run in runs:
         log = run / LOG
-        try:
-            text = log.read_text(encoding="utf-8", errors="replace")
-        except FileNotFoundError:
-            raise PulsesError(f"{log}: no such log") from None
-        words = re.findall(r"^t_switch_us = (\S+)\s*$", text, re.MULTILINE)
+        words = re.findall(r"^t_switch_us = (\S+)\s*$", read_log(log), re.MULTILINE)
         if len(words) != 1:
             raise PulsesError(f"{log}: expected one t_switch_us line, found {len(words)}")
         try:
