@@ -10,10 +10,12 @@ The pulses bench
 
 benches/slicer/pulses.sp drives IN with the log-law source of benches/slicer/stimulus.inc and loads OUT with 50 fF. Each bias pin carries 1 pF to VDD, as in the plan's section "Testbenches". One run counts one cycle at one frequency, level, shape and start phase.
 
-- **Start.** IN is held at the wave's cycle mean until the release at 5.1% of the period, and the wave starts there at the row's phase. The operating point therefore puts REF and the replica node R near their periodic levels, and REF's first guess is its operating point.
-- **First measured cycle.** The run stops after one cycle that begins once R and the comparator have followed the wave's first step, 0.2 of a period after the release or 2 ms where that is less than two periods. REF's drift over that cycle decides the next step.
-- **Restart.** Where REF drifted by 0.5 mV or more, REF lay off its periodic level. The control script holds REF through 100 uS for 2% of a period at the level that a first-order estimate gives, measures one more cycle, and holds REF once more at the level that a secant through both cycles gives. Where REF drifted less, the same run goes on, and a nominal run counts from the measured cycle's start. A mismatch sample counts a later cycle, since its noise must be placed before its window.
-- **Window.** The window is one whole cycle. It opens in the middle of the first low phase of OUT after the last hold, where no edge is near, so that a small shift of an edge cannot move it across the window's boundary.
+- **Start.** IN is held at the wave's cycle mean until the release at 5.1% of the period, and the wave starts there at the row's phase. From 2% of the period, a conductance of 1 mS to a target holds REF at its operating point.
+- **Slope.** Two operating points with IN at the cycle mean and REF forced 1 mV above and below its own give the slope of the current into REF, -1.48 pA/mV at tt and 0.4 V.
+- **Trial.** One cycle with REF still forced, beginning 2 ms after the release, or 0.2 of a period where that is longer, once the replica node R and its loop have followed the wave. The mean current into the forcing source over that cycle and the slope give REF's periodic level, where the current would average zero (R39, R47).
+- **Release.** The target moves to the periodic level, and REF is released one period after a time where its ripple would cross zero, taken from the charge of the trial's current less its mean.
+- **Free cycle.** A mismatch sample, and a nominal run at 200 Hz, run one free cycle without noise first. Its edges place the noise windows and the window, and it lets the start error at 200 Hz decay, where REF follows a third of the wave. A nominal run at 1 kHz and 10 kHz counts from the release.
+- **Window.** The window is one whole cycle. It opens in the middle of the first low phase of OUT after the release, or after the free cycle where one runs, where no edge is near, so that a small shift of an edge cannot move it across the window's boundary.
 - **Counters.** benches/slicer/pulses_count.inc counts with ngspice's ``meas`` and prints miscount. python/pulses.py reads the run's raw file with spicelib's RawRead, finds the window by the same rule and prints miscount_py. Both count rising and falling edges at 10%, 50% and 90% of VDD (R38). At each level they add abs(rising edges - 1) + abs(falling edges - 1), plus one for each pulse between two edges in the window that is narrower than 5% of the period, and miscount is the sum over the three levels. OUT's pull-up is current-limited, about 24 nA into 50 fF or 0.48 V/us, so a glitch on the second stage shorter than about 1.2 us stays below mid-rail while a gate with a lower threshold still sees it.
 
 .. list-table::
@@ -27,18 +29,18 @@ benches/slicer/pulses.sp drives IN with the log-law source of benches/slicer/sti
      - REF's average over the window, and that average less IN's
    * - ref_drift_mv
      - REF at the window's end less REF at its start
+   * - ref_level_mv, ref_distance_mv
+     - REF's periodic level from the trial, and the window's average less that level
+   * - trial_current_pa, slope_pa_per_mv
+     - the mean current into the forcing source over the trial, and the slope of the operating points
    * - ref_dc_mv
      - REF - IN at the operating point, with IN at the wave's cycle mean
-   * - first_drift_mv, second_drift_mv, restarts
-     - REF's drift over the measured cycles, and how many holds the run needed
-   * - tau_ms
-     - the filter's large-signal tau over the first measured cycle, from the integrals of abs(IN - REF) and abs(dREF)
    * - t_switch_us
      - the slower of OUT's first rise and fall in the window, 10% to 90% of VDD
    * - noise_steps
      - the number of 5 us noise steps, 0 in nominal runs
 
-benches/slicer/current.sp starts the same way and averages the supply current over one whole cycle from the same time. It prints idd_na only where OUT rose and fell once in that cycle, and "failed" otherwise, so that a slicer that stopped slicing gives no figure.
+benches/slicer/current.sp holds IN at the cycle mean until the release as the pulses bench does, leaves REF free, and averages the supply current over one whole cycle from 0.2 of a period after the release, or 2 ms where that is less than two periods. It prints idd_na only where OUT rose and fell once in that cycle, and "failed" otherwise, so that a slicer that stopped slicing gives no figure.
 
 Figures at three corners
 ------------------------

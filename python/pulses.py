@@ -176,11 +176,13 @@ def count_run(folder):
 # by about 6% between n = 1.22 and 1.30. It still fails a filter that does not rectify at all, and
 # a cycle mean of the wrong sign or of twice its size misses by 6.5 mV or more. The free run has
 # settled when its last cycle average moved by a tenth of the tolerance or less from the one before.
+# The bench's periodic level, from REF forced over a cycle, answers the hand figure's own question,
+# and is held to the same tolerance.
 HAND_POINTS = 20000
 HAND_FRACTION = 0.5
 SETTLED_FRACTION = 0.1
 HAND_CELSIUS = 27.0
-BENCH_FIGURES = ("ref_average_mv",)
+BENCH_FIGURES = ("ref_average_mv", "ref_level_mv")
 FREE_FIGURES = ("ref_level_dc_mv", "tail_pmos_na", "tail_nmos_na", "free_average_mv", "free_change_mv")
 
 
@@ -235,7 +237,7 @@ def log_figures(path, names):
 
 
 def hand_check(bench_log, free_log, level, shape, slopes):
-    """Return the report lines comparing the bench's REF cycle average with the hand figure and the free run, or raise.
+    """Return the report lines comparing the bench's REF figures with the hand figure and the free run, or raise.
 
     slopes maps "pmos" and "nmos" to the process facts' slope factors.
     """
@@ -250,13 +252,14 @@ def hand_check(bench_log, free_log, level, shape, slopes):
     )
     tolerance = HAND_FRACTION * abs(shift)
     average = bench["ref_average_mv"]
+    periodic = bench["ref_level_mv"]
     lines = [
-        f"{SHAPES[check_shape(shape)]} at {level} V: REF cycle average {average:.3f} mV",
+        f"{SHAPES[check_shape(shape)]} at {level} V: REF cycle average {average:.3f} mV, periodic level {periodic:.3f} mV",
         f"by hand {hand:.3f} mV: cycle mean {1000 * cycle_mean(shape, level):.3f} mV, rectification shift {shift:+.3f} mV,"
         f" DC offset {free['ref_level_dc_mv']:+.3f} mV, tails {free['tail_pmos_na']:.3f} nA pmos and {free['tail_nmos_na']:.3f} nA nmos",
         f"free run {free['free_average_mv']:.3f} mV, {free['free_change_mv']:+.4f} mV from the cycle before",
         f"bench minus hand {average - hand:+.3f} mV, bench minus free run {average - free['free_average_mv']:+.3f} mV,"
-        f" tolerance {tolerance:.3f} mV",
+        f" periodic level minus hand {periodic - hand:+.3f} mV, tolerance {tolerance:.3f} mV",
     ]
     problems = []
     if abs(free["free_change_mv"]) > SETTLED_FRACTION * tolerance:
@@ -265,6 +268,8 @@ def hand_check(bench_log, free_log, level, shape, slopes):
         problems.append("the bench and the hand figure are more than the tolerance apart")
     if abs(average - free["free_average_mv"]) > tolerance:
         problems.append("the bench and the free run are more than the tolerance apart")
+    if abs(periodic - hand) > tolerance:
+        problems.append("the periodic level and the hand figure are more than the tolerance apart")
     if problems:
         raise PulsesError("; ".join(lines + problems))
     return lines

@@ -9,8 +9,9 @@
 .csparam current_threshold = {vdd/2}
 
 * STIMULUS
-* As in pulses.sp, IN is held at the wave's cycle mean until the release at 5.1% of the period,
-* and the current is averaged over one whole cycle once R and the comparator follow the wave.
+* As in pulses.sp, IN is held at the wave's cycle mean until the release at 5.1% of the period.
+* The current is averaged over one whole cycle from 0.2 of a period after the release, or up to
+* 2 ms where that is under two periods, with REF free.
 VDD vdd 0 {vdd}
 XWAVE wave loglaw freq={freq} level={level} shape={shape} phase={phase - 0.051}
 VHOLDIN hold_in 0 pwl(0 1 {0.05/freq} 1 {0.051/freq} 0)

@@ -2,6 +2,7 @@
 .param freq=1k level=0.4 shape=0 phase=0
 .param ibf=2n ibc=1n cycles=1
 .param noise=0.4m noise_step=5u
+.param truncation=1 tolerance=1
 .include stimulus.inc
 .csparam pulse_period = {1/freq}
 .csparam pulse_cycles = {cycles}
@@ -11,24 +12,26 @@
 .csparam noise_rms = {noise}
 .csparam noise_interval = {noise_step}
 .csparam run_step = {1/(100*freq)}
-.csparam run_tmax = {1/(1000*freq)}
-* REF's drift is measured over the cycle from drift_from, once R and the comparator have followed
-* the wave's first step: 0.2 of a period after the release, or up to 2 ms where that is under
-* two periods.
-.param drift_start = {0.051/freq + max(0.2/freq, min(2m, 2/freq))}
-.param drift_stop = {drift_start + 1/freq}
-.param hold_a = {drift_stop}
-.param hold_b = {drift_stop + 1.021/freq}
-.csparam drift_from = {drift_start}
-.csparam drift_end = {drift_stop}
-.csparam second_from = {hold_a + 0.021/freq}
-.csparam second_end = {hold_b}
-.csparam long_end = {drift_stop + 3.8/freq}
+.csparam run_tmax = {max(1/(1000*freq), 1u)}
+.csparam truncation_tolerance = {truncation}
+.csparam tolerance_scale = {tolerance}
+
+* REF is forced from force_on, and the trial level is measured over one cycle that begins once the
+* replica node R and the comparator have followed the wave. R's loop takes about 2 ms to settle
+* at 10 kHz, so the trial begins 2 ms after the release, or 0.2 of a period where that is longer.
+* At 200 Hz, where REF follows a third of the wave, a nominal run counts after one free cycle.
+.param force_on = {0.02/freq}
+.param trial_from = {0.051/freq + max(0.2/freq, 2m)}
+.csparam force_pick = {0.01/freq}
+.csparam force_on = {force_on}
+.csparam trial_from = {trial_from}
+.csparam trial_end = {trial_from + 1/freq}
+.csparam free_cycle = {freq < 500 ? 1 : 0}
+.csparam long_end = {trial_from + 6.4/freq + 2m}
 
 * STIMULUS
 * IN is the log-law wave with the noise source in series. IN is held at the wave's cycle mean until
-* the release at 5.1% of the period, and the wave starts there at the row's phase, so that the
-* operating point puts REF and the replica node R near their periodic levels. The noise source
+* the release at 5.1% of the period, and the wave starts there at the row's phase. The noise source
 * stays at 0 V in nominal runs. In mismatch samples the control script gives it steps of fixed-seed
 * white noise in windows around each expected edge.
 VDD vdd 0 {vdd}
@@ -47,15 +50,16 @@ CBC ibc vdd 1p
 XDUT in ref out ibf ibc vdd 0 slicer
 COUT out 0 50f
 
-* RESTART OF REF
-* Where REF drifts too far in a measured cycle, the control script sets the target and the gain,
-* and REF is held at its periodic level through 100 uS for 2% of a period. The first hold follows
-* the first measured cycle, and the second follows the next cycle.
-VTARGET target 0 dc 0
-VGAIN hold_gain 0 dc 0
-VHOLDREF hold_ref 0 pwl(0 0 {hold_a} 0 {hold_a + 0.001/freq} 1 {hold_a + 0.02/freq} 1 {hold_a + 0.021/freq} 0
-+ {hold_b} 0 {hold_b + 0.001/freq} 1 {hold_b + 0.02/freq} 1 {hold_b + 0.021/freq} 0)
-BHOLD ref 0 I = v(hold_ref) * v(hold_gain) * (v(ref) - v(target))
+* FORCING SOURCES OF REF
+* A conductance of 1 mS to the target holds REF within a few uV of it while forced. The control
+* script sets the target and the release as the search goes on. The second source forces REF in
+* the operating points that give the slope, and is off in the transient.
+VTARGET target 0 pwl(0 0 1 0)
+VGAIN force_gain 0 pwl(0 0 {force_on} 0 {force_on + 0.001/freq} 1m)
+BFORCE ref 0 I = v(force_gain) * (v(ref) - v(target))
+VSLOPETARGET slope_target 0 dc 0
+VSLOPEGAIN slope_gain 0 dc 0
+BSLOPE ref 0 I = v(slope_gain) * (v(ref) - v(slope_target))
 
 * MISMATCH PROBE
 * Two equal kit transistors carry equal currents only without mismatch, which tells the control
@@ -76,97 +80,154 @@ XPROBEB probe_b probe_b 0 0 sg13_lv_nmos w=1u l=1u ng=1
 * Four points of the range rows at ss_cold still stopped or crawled. With the corner's abstol of
 * 1e-15 A they crawled in steps of 1e-12 s while IN was held, and a step as long as run_step let the
 * latch's inner node move 85 mV in one step as it began to flip. We raise abstol to 10 fA, a
-* hundredth of REF's budget, and cap the step at a thousandth of the period.
-.options method=gear chgtol=1e-18 trtol=1 rshunt=1e13 reltol=1e-4
-.options abstol=1e-14
+* hundredth of REF's budget, and cap the step at a thousandth of the period, or at 1 us at 10 kHz,
+* where 20 periods pass before the trial.
+* The control script sets the tolerances, so that tolerance below 1 tightens reltol, chgtol and
+* trtol together and truncation sets trtol. abstol stays at 10 fA, because a tenth of it stopped the
+* 10 kHz square at 0.9 V at ss_cold 28 ns into the run.
+.options method=gear rshunt=1e13
 .nodeset v(xdut.down1)=0 v(xdut.down2)=0
 
 .control
 set num_threads=1
+let relative_tolerance = 1e-4 * tolerance_scale
+let current_tolerance = 1e-14
+let charge_tolerance = 1e-18 * tolerance_scale
+let step_tolerance = truncation_tolerance * tolerance_scale
+option reltol = $&relative_tolerance abstol = $&current_tolerance
+option chgtol = $&charge_tolerance trtol = $&step_tolerance
 
 * Where Newton's method fails, ngspice falls back on a pseudo-transient from the supplies up.
 * Its default of 10 us leaves REF far from its level, so the fallback runs 200 ms.
 optran 1 1 1 100u 200m 0
 
-* FIRST MEASURED CYCLE
-* REF starts at its operating point with IN at the cycle mean. The run stops after the cycle from
-* drift_from, which is noise-free, and goes on once the window and the noise are placed.
-stop when time = $&drift_end
+* SLOPE
+* REF's current is taken in two operating points with IN at the cycle mean and REF forced 1 mV
+* above and below its own operating point. A second trial under the wave does not give this
+* slope at 10 kHz, because R's loop takes 2 ms to answer a step of REF, and a cycle just after the
+* step gives half of it.
+op
+let slope_up = v(ref) + 1m
+let slope_down = v(ref) - 1m
+set slope_up = "$&slope_up"
+set slope_down = "$&slope_down"
+alter vslopegain dc = 1m
+alter vslopetarget dc = $slope_up
+op
+let slope_current = 1m * (v(ref) - v(slope_target))
+set slope_current_up = "$&slope_current"
+alter vslopetarget dc = $slope_down
+op
+let slope_current = 1m * (v(ref) - v(slope_target))
+set slope_current_down = "$&slope_current"
+alter vslopegain dc = 0
+
+* TRIAL
+* REF is forced at its operating point, and the current into the forcing source is averaged over
+* one cycle.
+stop when time = $&force_pick
 tran $&run_step $&long_end 0 $&run_tmax
 let probe_split = abs(i(vprobea)[0] - i(vprobeb)[0]) / abs(i(vprobea)[0])
 let sample = probe_split gt 1e-6
 let ref_dc_mv = (v(ref)[0] - v(in)[0]) * 1000
-meas tran ref_from find v(ref) at=$&drift_from
-let ref_at_end = v(ref)[length(time) - 1]
-let first_drift = ref_at_end - ref_from
+let trial_level = v(ref)[length(time) - 1]
+let step_old = trial_level
+let step_new = trial_level
+let step_time = force_on
+.include step_points.inc
+alter @vtarget[pwl] = step_points
+stop when time = $&trial_end
+resume
+let force_current = v(force_gain) * (v(ref) - v(target))
+meas tran trial_current avg force_current from=$&trial_from to=$&trial_end
 
-* TIME CONSTANT
-* tau dREF/dt = IN - REF + offset gives tau as the ratio of the integrals of abs(IN - REF + offset)
-* and of abs(dREF) over the cycle, whatever REF's start. It is the OTA's large-signal tau, shorter
-* than the one that sets how a start error decays, so the second measured cycle corrects it.
-let last = length(time) - 1
-let later = time[1,last]
-let earlier = time[0,last - 1]
-let inside = (earlier ge drift_from) * (later le drift_end)
-let error = v(in) - v(ref) + ref_dc_mv / 1000
-let error_area = mean(abs(error[1,last] + error[0,last - 1]) / 2 * (later - earlier) * inside)
-let ref_change = mean(abs(v(ref)[1,last] - v(ref)[0,last - 1]) * inside)
-let tau = error_area / ref_change
-let decay = exp(-1 * pulse_period / tau)
+* PERIODIC LEVEL
+* REF's periodic level is where the trial current would be zero, along the slope. A slope that is
+* not negative means the search failed, and the figures that use it print failed.
+let slope = ($slope_current_up - $slope_current_down) / (($slope_up) - ($slope_down))
+let level_found = slope lt 0
+let periodic_level = trial_level
+if level_found
+  let periodic_level = trial_level - trial_current / slope
+end
 
-* FIRST RESTART
-* Where REF drifted by 0.5 mV or more, its start lay off its periodic level by about
-* first_drift / (1 - decay). REF is held at that level's value for the end of the hold, one
-* period after the same phase of the measured cycle.
-let count_after = drift_end
-let restarts = 0
-let second_drift = 0
-if abs(first_drift) ge 0.5m
-  let phase_end = drift_from + 0.02 * pulse_period
-  meas tran ref_phase find v(ref) at=$&phase_end
-  let target = ref_phase + first_drift / (1 - decay) * exp(-0.02 * pulse_period / tau)
-  alter vtarget dc = $&target
-  alter vgain dc = 100u
-  let restarts = 1
-
-  * SECOND RESTART
-  * The drift over the cycle after the first hold and the first drift give the decay by a secant.
-  * Where that cycle still drifted by 0.1 mV or more, REF is held once more.
-  stop when time = $&second_end
-  resume
-  meas tran ref_second find v(ref) at=$&second_from
-  let second_drift = v(ref)[length(time) - 1] - ref_second
-  let slope = (second_drift - first_drift) / (ref_second - ref_from)
-  let count_after = second_end
-  if abs(second_drift) ge 0.1m
-    if slope lt -1e-3
-      let phase_end = second_from + 0.02 * pulse_period
-      meas tran ref_phase find v(ref) at=$&phase_end
-      let target = ref_phase - second_drift / slope * exp(-0.02 * pulse_period / tau)
-      alter vtarget dc = $&target
-      let restarts = 2
-      let count_after = second_end + 0.021 * pulse_period
-    end
+* SECOND TRIAL
+* Where the estimate lies more than 1 mV from the trial level, the slope of the operating points
+* can lie 40% below the slope under the wave, as at ss_cold and 0.8 V. REF moves to the
+* estimate, R's loop settles again for 2 ms, or 0.2 of a period where that is longer, and a second
+* cycle gives the secant through both trials.
+let last_from = trial_from
+let last_end = trial_end
+let last_level = trial_level
+let last_current = trial_current
+let second_trial = level_found * (abs(periodic_level - trial_level) gt 1m)
+if second_trial
+  let step_old = trial_level
+  let step_new = periodic_level
+  let step_time = trial_end + 0.002 * pulse_period
+  .include step_points.inc
+  alter @vtarget[pwl] = step_points
+  let last_from = trial_end + 0.003 * pulse_period + 2m
+  if pulse_period gt 10m
+    let last_from = trial_end + 0.203 * pulse_period
   end
-  if restarts lt 2
-    alter vgain dc = 0
+  let last_end = last_from + pulse_period
+  let last_level = periodic_level
+  stop when time = $&last_end
+  resume
+  let force_current = v(force_gain) * (v(ref) - v(target))
+  meas tran second_current avg force_current from=$&last_from to=$&last_end
+  let last_current = second_current
+  let secant = (second_current - trial_current) / (last_level - trial_level)
+  let level_found = secant lt 0
+  if level_found
+    let periodic_level = last_level - second_current / secant
   end
 end
 
-* A nominal run whose REF held its level counts from the measured cycle's start, since no noise
-* has to be placed before its window.
-if (restarts eq 0) * (sample eq 0)
-  let count_after = drift_from
+* RELEASE
+* REF is released where its ripple about the periodic level would cross zero, so that the free run
+* starts near its periodic path. The ripple is the charge of the last trial's current less its
+* mean. The release comes one period after such a crossing, once REF has moved to the level.
+let charge = integ(force_current) - last_current * time
+meas tran charge_mean avg charge from=$&last_from to=$&last_end
+let crossing_from = last_from + 0.005 * pulse_period
+let charge_crossing = -1
+meas tran charge_crossing when charge=charge_mean cross=1 from=$&crossing_from to=$&last_end
+if charge_crossing lt 0
+  let level_found = 0
+  let charge_crossing = crossing_from
+end
+let release = charge_crossing + pulse_period
+let step_old = last_level
+let step_new = periodic_level
+let step_time = last_end + 0.002 * pulse_period
+.include step_points.inc
+alter @vtarget[pwl] = step_points
+let step_old = 1m
+let step_new = 0
+let step_time = release
+.include step_points.inc
+alter @vgain[pwl] = step_points
+
+* FREE CYCLE
+* A nominal run counts from the release, and places its window by the last trial's edges. A
+* mismatch sample, and a nominal run at 200 Hz, run one free cycle without noise first, whose edges
+* place the noise windows and the window. At 200 Hz REF follows a third of the wave, so the forced
+* cycles' crossings lie off the free run's, and the cycle lets the start error decay.
+let count_after = release + 0.001 * pulse_period
+let edges_from = last_from
+let edges_to = last_end
+if sample + free_cycle
+  let edges_from = count_after
+  let count_after = count_after + pulse_period
+  stop when time = $&count_after
+  resume
+  let edges_to = count_after
 end
 
 * EXPECTED EDGES
 * The edges of the last measured cycle, repeated each period, place the window and the noise.
-let edges_from = drift_from
-let edges_to = drift_end
-if restarts gt 0
-  let edges_from = second_from
-  let edges_to = second_end
-end
 let edge_rise = -1
 let edge_fall = -1
 meas tran edge_rise when v(out)=$&pulse_threshold rise=1 from=$&edges_from to=$&edges_to
@@ -354,9 +415,20 @@ else
   echo "t_switch_us = failed"
 end
 
-let first_drift_mv = first_drift * 1000
-let second_drift_mv = second_drift * 1000
-let tau_ms = tau * 1000
-print ref_average_mv ref_shift_mv ref_drift_mv ref_dc_mv first_drift_mv second_drift_mv tau_ms restarts sample noise_steps
+let trial_current_pa = trial_current * 1e12
+let slope_pa_per_mv = slope * 1e9
+let second_current_pa = 0
+if second_trial
+  let second_current_pa = second_current * 1e12
+end
+print ref_average_mv ref_shift_mv ref_drift_mv ref_dc_mv trial_current_pa slope_pa_per_mv second_trial second_current_pa sample noise_steps
+if level_found
+  let ref_level_mv = periodic_level * 1000
+  let ref_distance_mv = (ref_window - periodic_level) * 1000
+  print ref_level_mv ref_distance_mv
+else
+  echo "ref_level_mv = failed"
+  echo "ref_distance_mv = failed"
+end
 .endc
 .end

@@ -141,10 +141,11 @@ TAILS = (2.0, 2.0)
 OFFSET = 0.26
 
 
-def write_logs(folder, average, offset=OFFSET, tails=TAILS, free_average=None, change=0.001):
-    """Write a bench log and a free-run log; the free run agrees with the bench unless told."""
+def write_logs(folder, average, offset=OFFSET, tails=TAILS, free_average=None, change=0.001, periodic=None):
+    """Write a bench log and a free-run log; the free run and the periodic level agree with the bench unless told."""
     bench = folder / "bench.log"
-    bench.write_text(f"ref_average_mv = {average!r}\n", encoding="utf-8")
+    periodic = average if periodic is None else periodic
+    bench.write_text(f"ref_average_mv = {average!r}\nref_level_mv = {periodic!r}\n", encoding="utf-8")
     free = folder / "free.log"
     free_average = average if free_average is None else free_average
     free.write_text(
@@ -213,6 +214,16 @@ def test_hand_check_against_the_free_run_either_side(tmp_path):
             pulses.hand_check(*write_logs(tmp_path, average, free_average=average + difference * tolerance), 0.4, 0, SLOPES)
 
 
+def test_hand_check_of_the_periodic_level_either_side(tmp_path):
+    average, shift = hand()
+    tolerance = pulses.HAND_FRACTION * shift
+    for difference in (0.99, -0.99):
+        pulses.hand_check(*write_logs(tmp_path, average, periodic=average + difference * tolerance), 0.4, 0, SLOPES)
+    for difference in (1.01, -1.01):
+        with pytest.raises(pulses.PulsesError, match="periodic level and the hand figure"):
+            pulses.hand_check(*write_logs(tmp_path, average, periodic=average + difference * tolerance), 0.4, 0, SLOPES)
+
+
 def test_hand_check_needs_a_settled_free_run(tmp_path):
     average, shift = hand()
     bound = pulses.SETTLED_FRACTION * pulses.HAND_FRACTION * shift
@@ -241,9 +252,12 @@ def test_hand_check_fails_on_a_missing_or_garbled_figure(tmp_path):
     free.write_text(text.replace("free_average_mv = ", "free_average_mv = nan #"), encoding="utf-8")
     with pytest.raises(pulses.PulsesError, match="free_average_mv|not finite"):
         pulses.hand_check(bench, free, 0.4, 0, SLOPES)
-    bench.write_text("ref_average_mv = fast\n", encoding="utf-8")
+    bench.write_text("ref_average_mv = fast\nref_level_mv = 394.2\n", encoding="utf-8")
     free.write_text(text, encoding="utf-8")
     with pytest.raises(pulses.PulsesError, match="ref_average_mv"):
+        pulses.hand_check(bench, free, 0.4, 0, SLOPES)
+    bench.write_text("ref_average_mv = 394.2\nref_level_mv = failed\n", encoding="utf-8")
+    with pytest.raises(pulses.PulsesError, match="ref_level_mv"):
         pulses.hand_check(bench, free, 0.4, 0, SLOPES)
     with pytest.raises(pulses.PulsesError, match="no such log"):
         pulses.hand_check(tmp_path / "none.log", free, 0.4, 0, SLOPES)
