@@ -14,7 +14,7 @@ benches/slicer/pulses.sp drives IN with the log-law source of benches/slicer/sti
 - **Slope.** Two operating points with IN at the cycle mean and REF forced 1 mV above and below its own give the slope of the current into REF, -1.48 pA/mV at tt and 0.4 V.
 - **Trial.** One cycle with REF still forced, beginning 2 ms after the release, or 0.2 of a period where that is longer, once the replica node R and its loop have followed the wave. The mean current into the forcing source over that cycle and the slope give REF's periodic level, where the current would average zero (R39, R47).
 - **Release.** The target moves to the periodic level, and REF is released one period after a time where its ripple would cross zero, taken from the charge of the trial's current less its mean.
-- **Free cycle.** A mismatch sample, and a nominal run at 200 Hz, run one free cycle without noise first. Its edges place the noise windows and the window, and it lets the start error at 200 Hz decay, where REF follows a third of the wave. A nominal run at 1 kHz and 10 kHz counts from the release.
+- **Free cycle.** A mismatch sample, and a nominal run at 200 Hz, run one free cycle without noise first. Its edges place the noise windows and the window, and it lets the start error decay at 200 Hz, where REF swings by 14 mV peak to peak against IN's 69 mV at tt. A nominal run at 1 kHz and 10 kHz counts from the release.
 - **Window.** The window is one whole cycle. It opens in the middle of the first low phase of OUT after the release, or after the free cycle where one runs, where no edge is near, so that a small shift of an edge cannot move it across the window's boundary.
 - **Counters.** benches/slicer/pulses_count.inc counts with ngspice's ``meas`` and prints miscount. python/pulses.py reads the run's raw file with spicelib's RawRead, finds the window by the same rule and prints miscount_py. Both count rising and falling edges at 10%, 50% and 90% of VDD (R38). At each level they add abs(rising edges - 1) + abs(falling edges - 1), plus one for each pulse between two edges in the window that is narrower than 5% of the period, and miscount is the sum over the three levels. OUT's pull-up is current-limited, about 24 nA into 50 fF or 0.48 V/us, so a glitch on the second stage shorter than about 1.2 us stays below mid-rail while a gate with a lower threshold still sees it.
 
@@ -54,16 +54,20 @@ Figures at three corners
      - ff_hot
    * - miscount and miscount_py, 18 points each (edges)
      - 0 at every point
-     - 0 at every point
+     - 6 at the 10 kHz sawtooth at 0.8 V, 0 at the other 17
      - 0 at every point
    * - ref_drift_mv over the counted cycle
-     - -0.174 to 0.118
-     - -0.457 to 0.129
-     - -0.245 to 0.151
+     - -0.131 to 0.111
+     - -0.141 to 0.159
+     - -0.140 to 0.111
+   * - ref_distance_mv, REF's window average less its periodic level
+     - -0.073 to 0.268
+     - -0.481 to 0.329
+     - -0.065 to 0.204
    * - t_switch_us at 10 kHz
      - 2.15
-     - 1.78
-     - 4.43
+     - 1.78 at five points, none at the sawtooth at 0.8 V
+     - 4.44
    * - idd_na at 10 kHz and 1.2 V
      - 37.0 to 37.7
      - 32.8 to 35.3
@@ -77,12 +81,15 @@ Figures at three corners
      - 0.27 and 1.65
      - 0.93 and 0.63
 
-The project's rows hold at every point.
+The project's rows hold at every point, and the locked rows at every point but one.
 
 - The input range's ends (R18), rows pulse_count_range_200 at three shapes and pulse_count_range_10k with the square, at 0.3 V and 0.9 V: all 24 points count every edge.
 - The starts of R7, the 10 kHz square at s(0) = -1 and the sawtooth at s(0) = +0.5, at tt and ff_hot: 0 at all eight points.
-- REF's drift over the counted cycle within 0.5 mV (R17), row pulse_ref_drift: within -0.457 mV to 0.151 mV at all 54 points. The worst is the 200 Hz sine at 0.8 V at ss_cold, whose first cycle drifted by 0.48 mV, just under the restart's threshold, and which is counted in that cycle.
-- OUT's switching time within 5 us at 10 kHz (R20), row pulse_switch_10k: 4.43 us at most, at ff_hot.
+- REF's drift over the counted cycle within 0.5 mV (R17), row pulse_ref_drift: within -0.141 mV to 0.159 mV at all 54 points.
+- REF's window average within 0.5 mV of its periodic level (R39, R47), row pulse_ref_distance: within -0.481 mV to 0.329 mV at all 54 points. The worst is the 200 Hz sawtooth at 0.8 V at ss_cold, one of the points with a second trial.
+- OUT's switching time within 5 us at 10 kHz (R20), row pulse_switch_10k: 4.44 us at most, at ff_hot.
+
+The locked rows pulse_count, pulse_count_python and pulse_switch_10k miss at one point, the 10 kHz sawtooth at 0.8 V at ss_cold, which counted every edge with the bench before. REF is released at its periodic level, 799.41 mV, 1.8 mV above its operating point. OUT then rises at no fall of the wave, though IN falls 40 mV below REF. In the forced cycles before the release the comparator turned at each fall. On the bench before the second trial, which released REF at 799.78 mV, the point failed in the same way, and so did a run of it with the step capped at 0.1 us (scratch). There the latch's node PLUS stood at 0.83 V at the top of the wave after the release, against 0.73 V in the forced cycles, and the fall did not flip it. The point stands on signoff/pending with the mismatch case of R43 at the same corner and level, for the comparator's fit in study step 8.
 
 The supply current at 10 kHz is a sixth of row 3's 250 nA. As a second figure, the filter study's DC current at 0.4 V with IBF included, 16.1 nA at tt, plus the comparator's 21.0 nA on its trip bench with IBC included, gives 37.1 nA, against 37.0 nA here (FS dc and CS corners, doc/filter_study.rst and doc/comparator_study.rst). At ff_hot the sum is 17.5 nA plus 27.5 nA, 45.0 nA, against 44.3 nA. The comparator's switching adds little at 10 kHz, since 50 fF swung by 1.2 V at 10 kHz takes 0.6 nA.
 
@@ -91,9 +98,16 @@ The stretch row pulse_count_20hz gives no figure at 8 of its 18 points, because 
 REF's periodic level
 --------------------
 
-At 1 kHz and 10 kHz REF drifted by at most 0.294 mV over the first measured cycle, so no run restarted, and REF's drift over the counted cycle stayed within -0.245 mV to 0.151 mV. At 200 Hz the operating point lies off the periodic level at the window's phase by the ripple, and REF drifted by up to 3.8 mV over the first cycle. 17 of those 18 runs restarted REF twice.
+The bench before this step started REF at its operating point and judged REF's drift over one cycle, restarting REF where it drifted by 0.5 mV or more. At 10 kHz, with T / tau about 0.017, a drift of 0.5 mV a cycle means REF lies about 30 mV from its periodic level, and the review's runs of the 10 kHz sine at 0.4 V at tt from three start phases gave window averages of 394.04 mV, 393.66 mV and 393.82 mV (R39). The drift that marks 0.5 mV of distance there is as small as the drift figure's own change between reltol 1e-3 and 1e-4 (R47). The bench now finds the periodic level directly, as the level at which the current into a source that holds REF averages zero over one cycle.
 
-The first hold alone left REF drifting by 0.4 mV to 0.8 mV a cycle at 200 Hz at tt, because the large-signal tau of 3.2 ms to 3.8 ms there is shorter than the one that sets how a start error decays. The second hold takes the decay from a secant through the two measured cycles, and brings the drift to the figures above (scratch runs before and after the second hold).
+- **R's loop.** With REF held at its operating point on the 10 kHz sine at 0.4 V at tt, the current into the source over each cycle moved from 6.5 pA, -0.15 pA and 3.6 pA in the first cycle after the release, for the start phases 0, 0.5 and 0.75, to 0.67 pA to 0.72 pA 2 ms later and 0.69 pA to 0.70 pA 2.8 ms later, while the cycle average of the replica node R moved by 0.7 mV to 1.9 mV (scratch runs of 30 cycles with REF held). The loop that sets the sinks' gate G from R and IN settles over about 2 ms, so the trial begins 2 ms after the release, or 0.2 of a period where that is longer. At 200 Hz and 1 kHz that is the start of the bench before.
+- **Slope.** A second trial just after a step of REF does not give the slope, because the loop answers the step over the same 2 ms. On the same sine, a 1 mV step gave -0.67 pA/mV in the cycle after it and -1.34 pA/mV once settled 2 ms later (scratch, with trtol 7). The bench takes the slope from two operating points with IN at the cycle mean and REF forced 1 mV either side of its own, -1.48 pA/mV there, 10% steeper than the settled slope under the wave, which puts the level 0.05 mV low.
+- **Second trial.** At ss_cold and 0.8 V the operating points' slope lies far from the slope under the wave. On the 200 Hz sawtooth at 0.8 V the operating points gave -0.72 pA/mV and a settled step of 2.6 mV under the wave gave -1.21 pA/mV (scratch), so the first estimate lay 1.05 mV high and REF's window average 0.93 mV below it. Where the estimate lies more than 1 mV from the trial level, REF moves to the estimate, the loop settles again for 2 ms, and a second cycle gives the secant. That happens at 16 of the 86 nominal points, 14 at ss_cold, most of them at 0.8 V and 0.9 V, and the square at 0.9 V at tt at 200 Hz and 10 kHz. No point at ff_hot and no mismatch sample needs it.
+- **Release.** REF is released where its ripple about the level would cross zero, from the charge of the last trial's current less its mean, so that REF starts near its periodic path. At 200 Hz the free ripple is no longer the held one's charge over the capacitor, and the run counts after one more free cycle.
+
+At 10 kHz and tt, the 0.4 V sine started at phases 0, 0.5 and 0.75 gives window averages of 394.258 mV, 394.193 mV and 394.226 mV, within 0.065 mV of each other, and periodic levels of 394.253 mV, 394.187 mV and 394.221 mV (``signoff sim signoff/slicer.toml pulses --corner tt --samples 0 --at freq=10000 --at level=0.4 --at shape=0``, which also runs the phases of the rows of R7). The spread comes from the loop, whose trial current 2 ms after the release still differs by 0.04 pA between the phases.
+
+The distance needs less resolution than the level (R47). We ran the review's point, the 10 kHz square at 0.9 V at ss_cold, from the run folder of ``signoff sim`` with reltol, chgtol and trtol ten times tighter, 1e-5, 1e-19 and 0.1, by the deck's parameter tolerance. The distance moved from +0.0432 mV to +0.0436 mV, and from -0.0634 mV to -0.0605 mV for the start at phase 0.5. REF's level moved by 0.32 mV and 0.33 mV, from 892.366 mV to 892.047 mV at phase 0, because the trial's mean current of 4.35 pA fell to 4.10 pA. The move comes from the trial, and REF released at the level carries it into the window, so the distance does not see it. The level itself is uncertain by about 0.3 mV at the 10 kHz square. The tight run took 1660 s of one core against about 100 s.
 
 We compare REF's average with a hand figure and a second simulation at one point, the 200 Hz sine at 0.4 V at tt (R42). The hand figure holds REF constant over one cycle of the log-law wave and solves the filter's large-signal law for a zero mean current. The law is the sum of the two input pairs' laws, each tail current times tanh((IN - REF) / (2 n UT)), with n from the process facts and the tails from an operating point with IN at the level. The DC offset of that operating point is added. The second simulation, benches/slicer/free_run.sp, runs the same slicer with nothing held for 10 cycles, 10.6 times the filter's tau at tt, and gives REF's average over its last cycle. ``make test`` runs it through ``signoff sim`` after the sign-off run, and ``python3 python/pulses.py hand`` compares the three.
 
@@ -112,10 +126,12 @@ We compare REF's average with a hand figure and a second simulation at one point
      - 394.253
    * - free run, last of 10 cycles, moved -0.0038 mV from the cycle before
      - 394.196
+   * - bench's periodic level
+     - 394.207
    * - bench's window average
-     - 394.218
+     - 394.321
 
-The bench lies 0.035 mV below the hand figure and 0.022 mV above the free run. The check fails beyond half the rectification shift, 0.238 mV. That allows for REF's ripple over the cycle, which cut the shift by about 5% in a scratch integration of the same law with tau = 4.7 ms, and for the slope factor, which moves the shift by about 6% between n = 1.22 and 1.30. A filter with no rectification, or a REF that followed a cycle mean of the wrong sign or twice its size, misses by 0.48 mV, 13 mV and 6.5 mV. The earlier check took the DC offset with IN at the cycle mean, so its hand figure was REF's operating point and it compared REF with itself.
+The bench's periodic level answers the hand figure's own question, REF held constant over the cycle, and lies 0.046 mV below it. The window average lies 0.069 mV above the hand figure and 0.125 mV above the free run, since REF at 200 Hz still carries part of its start error in the counted cycle (ref_distance_mv +0.114 mV). The check fails beyond half the rectification shift, 0.238 mV, for the level and the window average alike. That allows for REF's ripple over the cycle, which cut the shift by about 5% in a scratch integration of the same law with tau = 4.7 ms, and for the slope factor, which moves the shift by about 6% between n = 1.22 and 1.30. A filter with no rectification, or a REF that followed a cycle mean of the wrong sign or twice its size, misses by 0.48 mV, 13 mV and 6.5 mV. The earlier check took the DC offset with IN at the cycle mean, so its hand figure was REF's operating point and it compared REF with itself.
 
 Mismatch and noise
 ------------------
@@ -124,7 +140,7 @@ pulse_count_mismatch runs the 200 Hz sine at 0.4 V and 0.8 V over 40 fixed-seed 
 
 The plan and the issue name a trrandom source for the noise. We measured that a trrandom source sets a breakpoint at every step from the start of the run to its end, and that ngspice's alter of its step at a stop did not take effect, while its amplitude did. In 5 us steps it cost 4.4 time points a step, about 50 s of one core for a sample. The bench therefore builds a piecewise-linear source of 5 us steps in the windows only, each step a gaussian value drawn by ngspice's sgauss, whose generator starts from the run's seed. A run repeats exactly, as trrandom's would, and its noise sets no breakpoint outside the windows.
 
-All 80 samples count every edge at the three levels with both counters, with 108 to 146 noise steps a sample. The project row pulse_count_python_mismatch holds the Python count of the same runs, which was printed and judged by nothing before (R40). REF drifts by -0.027 mV to -0.011 mV over the counted cycle, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point.
+All 80 samples count every edge at the three levels with both counters, with 108 to 146 noise steps a sample. The project row pulse_count_python_mismatch holds the Python count of the same runs, which was printed and judged by nothing before (R40). REF drifts by -0.121 mV to -0.097 mV over the counted cycle and lies 0.060 mV to 0.148 mV above its periodic level, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point. No sample needs the second trial.
 
 Two cases outside CI run the same bench over CI's 40 seeds at 10 kHz and 0.8 V, each in about 4 minutes on 8 cores. ``make pulses-ss-cold`` runs the sine at ss_cold, where 7 samples lose the counted cycle (R43). ``make pulses-ff-hot`` runs the sawtooth at ff_hot, where OUT's switching time reaches 5.03 us and sample 30 makes only runts (R49). Both stand on signoff/pending with their figures, and doc/design_review.rst gives them in full.
 
@@ -154,6 +170,50 @@ With these settings every point of the locked rows ran, and so did the 80 sample
 Earlier tries of a reltol of 3e-4, series resistors on VDD and IN, and other charge and truncation tolerances each fixed some of these points and broke others (scratch). A fourth try took each failure apart on copies of the sign-off run folders (scratch). Alone, an abstol of 1e-12 A fixed the two crawling points, and a maximum step of a thousandth of the period fixed the sawtooth at 0.3 V. An iteration limit of 100 a time point and a vntol of 10 uV did not fix the set, and first-order Gear took 214 s for one point. An abstol of 1e-12 A, 1e-13 A or 1e-14 A with the maximum step fixed all four points, in 16 s to 31 s each.
 
 The bench therefore sets abstol to 1e-14 A, 10 fA and a hundredth of the 1 pA that REF may take, and caps the step at a thousandth of the period. The sign-off run with both counts every edge at all 24 points of the range rows, and the figures of the other rows moved by at most 0.005 mV of drift and 0.001 us of switching time against the run before the change. ref_shift_mv moved by up to 0.66 mV, because ngspice's average of IN over the window follows the time grid. At the hand point IN's average is now 393.554 mV against the cycle mean of 393.517 mV, where the coarser grid gave 393.797 mV. The 20 Hz stretch row still stops at 8 of its 18 points, where the cap is 50 us. A cap of 5 us let three of the failing points finish, in 105 s to 115 s each, and two still stopped (scratch).
+
+The forced search adds three settings of its own.
+
+- The control script sets reltol, abstol, chgtol and trtol before the run. The deck's parameter tolerance scales reltol, chgtol and trtol together, and truncation sets trtol, for the studies below. abstol stays at 10 fA, because 1 fA stopped the 10 kHz square at 0.9 V at ss_cold 28 ns into the run, blamed on IN's source (scratch).
+- At 10 kHz the step is capped at 1 us rather than at a thousandth of the period, because 20 periods pass before the trial. With the cap of 0.1 us, three start phases of the 10 kHz sine at 0.4 V at tt took 98 s to 107 s a run against 42 s to 43 s, and their levels lay up to 0.040 mV apart from those with 1 us (scratch, trtol 7, three runs at a time).
+- Each run is held to 4 minutes rather than 2, since the 10 kHz points with a second trial take up to 120 s with eight runs sharing the machine.
+
+We ran every point of the pulses rows, the 80 mismatch samples and the 20 Hz stretch row once with trtol 1 and once with trtol 7, with reltol kept at 1e-4, to test the plan's looser truncation tolerance. The two sign-off runs used the bench before the second trial was added, each on 4 cores with 4 runs at a time and other runs sharing the machine. A point passes where every count is the same and REF's average, level, distance and drift move by at most 0.01 mV and t_switch by at most 0.02 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points
+     - Runs
+     - Time a run, trtol 1 (s)
+     - Time a run, trtol 7 (s)
+     - Runs past a bound
+     - Largest move of a level
+   * - 200 Hz, locked and range rows
+     - 36, of which 32 finished with trtol 7
+     - 22.6
+     - 20.3
+     - 10, one of which stopped
+     - 0.024 mV
+   * - 1 kHz
+     - 18
+     - 25.5
+     - 21.8
+     - 3
+     - 0.010 mV
+   * - 10 kHz, locked, range and start rows
+     - 32
+     - 58.6
+     - 41.6
+     - 28
+     - 0.54 mV
+   * - mismatch samples at 200 Hz
+     - 80
+     - 32.5
+     - 21.0
+     - 17
+     - 0.014 mV
+
+trtol 7 fails the test. The 10 kHz square and sawtooth move REF's level by 0.15 mV to 0.54 mV, since the trial's mean current follows the time grid at the square's edges, and with trtol 7 the 200 Hz sawtooth at 0.8 V at ss_cold stopped 14 us after the release, blamed on node ibf. At 200 Hz, at 1 kHz and in the samples the levels stay within 0.024 mV, but 30 of those 134 runs still move past a bound, while trtol 7 saves 10% to 35% of their time. The bench keeps trtol 1 at every frequency. Four 200 Hz points of the range rows did not finish with trtol 7, because we stopped that sign-off run while they were still running. t_switch moved by at most 0.020 us, and ref_shift_mv by up to 0.41 mV, since ngspice's average of IN follows the time grid as before.
 
 Time on 2 cores
 ---------------

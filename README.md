@@ -117,13 +117,13 @@ The pulses and current benches bring rows 1 and 3 to their schematic items at th
 
 | Part | Files | What it does |
 |---|---|---|
-| Pulses bench | benches/slicer/pulses.sp, benches/slicer/pulses_count.inc | the log-law stimulus with 50 fF on OUT. REF starts near its periodic level and is held there where it drifts, one cycle is counted at 10%, 50% and 90% of VDD with ngspice's meas, and mismatch samples get 0.4 mV rms of fixed-seed noise in 5 us steps around each edge |
+| Pulses bench | benches/slicer/pulses.sp, benches/slicer/pulses_count.inc, benches/slicer/step_points.inc | the log-law stimulus with 50 fF on OUT. REF is held for one cycle to find its periodic level, where the current into the holding source averages zero, and is released there. One cycle is counted at 10%, 50% and 90% of VDD with ngspice's meas, and mismatch samples get 0.4 mV rms of fixed-seed noise in 5 us steps around each edge |
 | Edge counter | python/pulses.py | the second count of the same run from its raw file, run by signoff after each run, the hand check of REF's cycle average, and the reports of the two cases outside CI |
 | Free run | benches/slicer/free_run.sp | the hand check's second simulation, 10 cycles with nothing held |
 | Current bench | benches/slicer/current.sp | the supply current at 1.2 V over one cycle of slicing, both bias currents included |
 | Planted fault | tests/faults/no_hysteresis.patch | the comparator's feedback ratio set to 1 |
 
-Every point of the locked rows pulse_count, pulse_count_python and current_10k holds on the schematic at tt, ss_cold and ff_hot, and all 80 samples of pulse_count_mismatch count every edge at the three levels with both counters. Two cases outside CI, `make pulses-ss-cold` and `make pulses-ff-hot`, run 40 samples at 10 kHz and 0.8 V at ss_cold and ff_hot, and their misses stand on signoff/pending. The slicer draws 37.0 nA to 45.1 nA at 10 kHz. The project's rows at the input range's ends, 0.3 V and 0.9 V, count every edge at the three corners. pulse_count_mismatch does not catch the no_hysteresis fault, which the comparator's hysteresis floor catches instead, and the fault's pending row stays open.
+Every point of the locked row current_10k holds on the schematic at tt, ss_cold and ff_hot, and so does every point of pulse_count and pulse_count_python but the 10 kHz sawtooth at 0.8 V at ss_cold, which loses its cycle once REF sits at its periodic level. All 80 samples of pulse_count_mismatch count every edge at the three levels with both counters. Two cases outside CI, `make pulses-ss-cold` and `make pulses-ff-hot`, run 40 samples at 10 kHz and 0.8 V at ss_cold and ff_hot, and their misses stand on signoff/pending. The slicer draws 37.0 nA to 45.1 nA at 10 kHz. The project's rows at the input range's ends, 0.3 V and 0.9 V, count every edge at the three corners, and REF's window average lies within 0.5 mV of its periodic level at every point of pulse_ref_drift. pulse_count_mismatch does not catch the no_hysteresis fault, which the comparator's hysteresis floor catches instead, and the fault's pending row stays open.
 
 ## The slicer's groups in both row styles
 
