@@ -12,9 +12,9 @@ benches/slicer/pulses.sp drives IN with the log-law source of benches/slicer/sti
 
 - **Start.** IN is held at the wave's cycle mean until the release at 5.1% of the period, and the wave starts there at the row's phase. From 2% of the period, a conductance of 1 mS to a target holds REF at its operating point.
 - **Slope.** Two operating points with IN at the cycle mean and REF forced 1 mV above and below its own give the slope of the current into REF, -1.48 pA/mV at tt and 0.4 V.
-- **Trial.** One cycle with REF still forced, beginning 2 ms after the release, or 0.2 of a period where that is longer, once the replica node R and its loop have followed the wave. The mean current into the forcing source over that cycle and the slope give REF's periodic level, where the current would average zero (R39, R47).
+- **Trial.** One cycle with REF still forced, beginning 2 ms after the release, or 0.2 of a period where that is longer, once the replica node R and its loop have followed the wave. The mean current into the forcing source over that cycle and the slope give REF's periodic level, where the current would average zero (R39, R47). Where that level lies more than 1 mV from the trial level, a second cycle at the estimate gives a secant.
 - **Release.** The target moves to the periodic level, and REF is released one period after a time where its ripple would cross zero, taken from the charge of the trial's current less its mean.
-- **Free cycle.** A mismatch sample, and a nominal run at 200 Hz, run one free cycle without noise first. Its edges place the noise windows and the window, and it lets the start error decay at 200 Hz, where REF swings by 14 mV peak to peak against IN's 69 mV at tt. A nominal run at 1 kHz and 10 kHz counts from the release.
+- **Free cycle.** A mismatch sample, and a nominal run at 200 Hz, run one free cycle without noise first. At 20 Hz, where REF follows the wave within a few ms, a run needs none. Its edges place the noise windows and the window, and it lets the start error decay at 200 Hz, where REF swings by 14 mV peak to peak against IN's 69 mV at tt. A nominal run at 1 kHz and 10 kHz counts from the release.
 - **Window.** The window is one whole cycle. It opens in the middle of the first low phase of OUT after the release, or after the free cycle where one runs, where no edge is near, so that a small shift of an edge cannot move it across the window's boundary.
 - **Counters.** benches/slicer/pulses_count.inc counts with ngspice's ``meas`` and prints miscount. python/pulses.py reads the run's raw file with spicelib's RawRead, finds the window by the same rule and prints miscount_py. Both count rising and falling edges at 10%, 50% and 90% of VDD (R38). At each level they add abs(rising edges - 1) + abs(falling edges - 1), plus one for each pulse between two edges in the window that is narrower than 5% of the period, and miscount is the sum over the three levels. OUT's pull-up is current-limited, about 24 nA into 50 fF or 0.48 V/us, so a glitch on the second stage shorter than about 1.2 us stays below mid-rail while a gate with a lower threshold still sees it.
 
@@ -142,7 +142,7 @@ The plan and the issue name a trrandom source for the noise. We measured that a 
 
 All 80 samples count every edge at the three levels with both counters, with 108 to 146 noise steps a sample. The project row pulse_count_python_mismatch holds the Python count of the same runs, which was printed and judged by nothing before (R40). REF drifts by -0.121 mV to -0.097 mV over the counted cycle and lies 0.060 mV to 0.148 mV above its periodic level, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point. No sample needs the second trial.
 
-Two cases outside CI run the same bench over CI's 40 seeds at 10 kHz and 0.8 V, each in about 4 minutes on 8 cores. ``make pulses-ss-cold`` runs the sine at ss_cold, where 7 samples lose the counted cycle (R43). ``make pulses-ff-hot`` runs the sawtooth at ff_hot, where OUT's switching time reaches 5.03 us and sample 30 makes only runts (R49). Both stand on signoff/pending with their figures, and doc/design_review.rst gives them in full.
+Two cases outside CI run the same bench over CI's 40 seeds at 10 kHz and 0.8 V, each in about 4 minutes on 8 cores with the bench before REF's forced search. ``make pulses-ss-cold`` runs the sine at ss_cold, where 7 samples lose the counted cycle (R43). ``make pulses-ff-hot`` runs the sawtooth at ff_hot, where OUT's switching time reaches 5.03 us and sample 30 makes only runts (R49). Both stand on signoff/pending with their figures, and doc/design_review.rst gives them in full. Their figures come from the bench before REF's forced search, and we did not run the two cases again in this step.
 
 Planted fault
 -------------
@@ -174,7 +174,7 @@ The bench therefore sets abstol to 1e-14 A, 10 fA and a hundredth of the 1 pA th
 The forced search adds three settings of its own.
 
 - The control script sets reltol, abstol, chgtol and trtol before the run. The deck's parameter tolerance scales reltol, chgtol and trtol together, and truncation sets trtol, for the studies below. abstol stays at 10 fA, because 1 fA stopped the 10 kHz square at 0.9 V at ss_cold 28 ns into the run, blamed on IN's source (scratch).
-- At 10 kHz the step is capped at 1 us rather than at a thousandth of the period, because 20 periods pass before the trial. With the cap of 0.1 us, three start phases of the 10 kHz sine at 0.4 V at tt took 98 s to 107 s a run against 42 s to 43 s, and their levels lay up to 0.040 mV apart from those with 1 us (scratch, trtol 7, three runs at a time).
+- At 10 kHz the step is capped at 1 us rather than at a thousandth of the period, because 20 periods pass before the trial. With the cap of 0.1 us, three start phases of the 10 kHz sine at 0.4 V at tt took 98 s to 107 s a run against 42 s to 43 s, and their levels lay up to 0.040 mV apart from those with 1 us (scratch, trtol 7, three runs at a time). A cap of a five-hundredth of the period at 200 Hz and 1 kHz, which would have cut the time points of a cycle there by about a third, stopped the 200 Hz sine at 0.4 V at ss_cold 5.24 ms into the run, blamed on node ibf, in a CI run of commit 3076042, and we went back to a thousandth.
 - Each run is held to 4 minutes rather than 2, since the 10 kHz points with a second trial take up to 120 s with eight runs sharing the machine.
 
 We ran every point of the pulses rows, the 80 mismatch samples and the 20 Hz stretch row once with trtol 1 and once with trtol 7, with reltol kept at 1e-4, to test the plan's looser truncation tolerance. The two sign-off runs used the bench before the second trial was added, each on 4 cores with 4 runs at a time and other runs sharing the machine. A point passes where every count is the same and REF's average, level, distance and drift move by at most 0.01 mV and t_switch by at most 0.02 us.

@@ -12,7 +12,7 @@
 .csparam noise_rms = {noise}
 .csparam noise_interval = {noise_step}
 .csparam run_step = {1/(100*freq)}
-.csparam run_tmax = {freq < 100 ? 1/(1000*freq) : max(1/(500*freq), 1u)}
+.csparam run_tmax = {max(1/(1000*freq), 1u)}
 .csparam truncation_tolerance = {truncation}
 .csparam tolerance_scale = {tolerance}
 
@@ -20,13 +20,14 @@
 * replica node R and the comparator have followed the wave. R's loop takes about 2 ms to settle
 * at 10 kHz, so the trial begins 2 ms after the release, or 0.2 of a period where that is longer.
 * At 200 Hz, where REF swings with a fifth of the wave, a nominal run counts after one free cycle.
+* At 20 Hz REF follows the wave within a few ms, so it needs none.
 .param force_on = {0.02/freq}
 .param trial_from = {0.051/freq + max(0.2/freq, 2m)}
 .csparam force_pick = {0.01/freq}
 .csparam force_on = {force_on}
 .csparam trial_from = {trial_from}
 .csparam trial_end = {trial_from + 1/freq}
-.csparam free_cycle = {freq < 500 ? 1 : 0}
+.csparam free_cycle = {(freq > 100) && (freq < 500) ? 1 : 0}
 .csparam long_end = {trial_from + 6.4/freq + 2m}
 
 * STIMULUS
@@ -80,9 +81,9 @@ XPROBEB probe_b probe_b 0 0 sg13_lv_nmos w=1u l=1u ng=1
 * Four points of the range rows at ss_cold still stopped or crawled. With the corner's abstol of
 * 1e-15 A they crawled in steps of 1e-12 s while IN was held, and a step as long as run_step let the
 * latch's inner node move 85 mV in one step as it began to flip. We raise abstol to 10 fA, a
-* hundredth of REF's budget, and cap the step. The cap is 10 us at 200 Hz, 2 us at 1 kHz and 1 us
-* at 10 kHz, where 20 periods pass before the trial, and a thousandth of the period below 100 Hz.
-* At 200 Hz and 1 kHz the cap set two thirds of the time points at a thousandth of the period.
+* hundredth of REF's budget, and cap the step at a thousandth of the period, or at 1 us at 10 kHz,
+* where 20 periods pass before the trial. A cap of 10 us at 200 Hz stopped the 200 Hz sine at 0.4 V
+* at ss_cold at an edge.
 * The control script sets the tolerances, so that tolerance below 1 tightens reltol, chgtol and
 * trtol together and truncation sets trtol. abstol stays at 10 fA, because a tenth of it stopped the
 * 10 kHz square at 0.9 V at ss_cold 28 ns into the run.
