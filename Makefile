@@ -2,7 +2,7 @@ CELLS := pair_s pair_m pair_l mirror_s mirror_m mirror_l pair_pmos_m mirror_pmos
 BLOCKS := slicer comparator
 LASSOTILE := target/release/lassotile
 
-.PHONY: all generator test comparator-study pulses-ss-cold pulses-ff-hot facts facts-check size clean
+.PHONY: all generator test pulses-ss-cold pulses-ff-hot facts facts-check size clean
 
 # VIEWS OF EVERY CELL
 all: generator
@@ -28,18 +28,13 @@ test: all
 	python3 python/pulses.py hand $(PULSES_HAND_RUN) $(FREE_RUN) --level 0.4 --shape 0
 	python3 python/comparator_study.py hand
 	python3 python/comparator_study.py headroom
+	python3 python/comparator_study.py corners --jobs 2
+	python3 python/comparator_study.py floor --jobs 2
 	python3 python/compare_area.py pair_m
 	python3 python/compare_area.py mirror_long
 	python3 python/gate_width.py $(CELLS)
 	@echo "signoff/pending:"
 	@cat signoff/pending
-
-# COMPARATOR STUDY AT CORNERS AND OVER SAMPLES, OUTSIDE CI
-# About 11 minutes on 2 cores. CI dropped it once REF's forced search lengthened the pulses bench,
-# and the plan moves the hysteresis floor into the offset_dc rows.
-comparator-study: all
-	python3 python/comparator_study.py corners --jobs 2
-	python3 python/comparator_study.py floor --jobs 2
 
 # PULSES UNDER MISMATCH, OUTSIDE CI
 # Two listed misses over CI's 40 seeds, run outside CI. The 10 kHz sine at 0.8 V

@@ -93,7 +93,7 @@ The locked rows pulse_count, pulse_count_python and pulse_switch_10k miss at one
 
 The supply current at 10 kHz is a sixth of row 3's 250 nA. As a second figure, the filter study's DC current at 0.4 V with IBF included, 16.1 nA at tt, plus the comparator's 21.0 nA on its trip bench with IBC included, gives 37.1 nA, against 37.0 nA here (FS dc and CS corners, doc/filter_study.rst and doc/comparator_study.rst). At ff_hot the sum is 17.5 nA plus 27.5 nA, 45.0 nA, against 44.3 nA. The comparator's switching adds little at 10 kHz, since 50 fF swung by 1.2 V at 10 kHz takes 0.6 nA.
 
-The stretch row pulse_count_20hz gives no figure at 8 of its 18 points, because ngspice stops at an edge there (section "Numerics"). It gates nothing and is printed as it stands.
+The stretch row pulse_count_20hz gives no figure at 6 of its 18 points, because ngspice stops at an edge there (section "Numerics"), and the 20 Hz sawtooth at ff_hot miscounts 3 edges at both levels. It gates nothing and is printed as it stands.
 
 REF's periodic level
 --------------------
@@ -169,7 +169,7 @@ With these settings every point of the locked rows ran, and so did the 80 sample
 
 Earlier tries of a reltol of 3e-4, series resistors on VDD and IN, and other charge and truncation tolerances each fixed some of these points and broke others (scratch). A fourth try took each failure apart on copies of the sign-off run folders (scratch). Alone, an abstol of 1e-12 A fixed the two crawling points, and a maximum step of a thousandth of the period fixed the sawtooth at 0.3 V. An iteration limit of 100 a time point and a vntol of 10 uV did not fix the set, and first-order Gear took 214 s for one point. An abstol of 1e-12 A, 1e-13 A or 1e-14 A with the maximum step fixed all four points, in 16 s to 31 s each.
 
-The bench therefore sets abstol to 1e-14 A, 10 fA and a hundredth of the 1 pA that REF may take, and caps the step at a thousandth of the period. The sign-off run with both counts every edge at all 24 points of the range rows, and the figures of the other rows moved by at most 0.005 mV of drift and 0.001 us of switching time against the run before the change. ref_shift_mv moved by up to 0.66 mV, because ngspice's average of IN over the window follows the time grid. At the hand point IN's average is now 393.554 mV against the cycle mean of 393.517 mV, where the coarser grid gave 393.797 mV. The 20 Hz stretch row still stops at 8 of its 18 points, where the cap is 50 us. A cap of 5 us let three of the failing points finish, in 105 s to 115 s each, and two still stopped (scratch).
+The bench therefore sets abstol to 1e-14 A, 10 fA and a hundredth of the 1 pA that REF may take, and caps the step at a thousandth of the period. The sign-off run with both counts every edge at all 24 points of the range rows, and the figures of the other rows moved by at most 0.005 mV of drift and 0.001 us of switching time against the run before the change. ref_shift_mv moved by up to 0.66 mV, because ngspice's average of IN over the window follows the time grid. At the hand point IN's average is now 393.554 mV against the cycle mean of 393.517 mV, where the coarser grid gave 393.797 mV. The 20 Hz stretch row stopped at 8 of its 18 points then, where the cap is 50 us, and stops at 6 with the forced search. A cap of 5 us let three of the failing points finish, in 105 s to 115 s each, and two still stopped (scratch).
 
 The forced search adds three settings of its own.
 
@@ -218,65 +218,68 @@ trtol 7 fails the test. The 10 kHz square and sawtooth move REF's level by 0.15 
 Time on 2 cores
 ---------------
 
-The table gives the wall time of each bench point, from the start and end times of its run folder, in the CI run on a clean clone with the run held to 2 cores by taskset. signoff runs two points at a time there.
+The table gives the wall time of each bench point, from the start and end times of its run folder, in two CI runs on clean clones held to 2 cores by taskset, where signoff runs two points at a time. The column before this step repeats the figures that this section gave for the bench that started REF at its operating point. The column of this step is the run of commit ca1e462, which left out the comparator's corner and floor studies. Another CI run shared the machine on six other cores for its first 23 minutes. Its bench is the one committed here but for a free cycle at 20 Hz that the committed bench drops, and trtol is 1.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench and rows
      - Points
-     - Time a point (s)
+     - Before this step (s a point)
+     - This step (s a point)
      - Total on 2 cores (min)
      - Plan's allowance (min)
-   * - settle, row settle
-     - 12
-     - 6.0
-     - 0.6
-     - 1
-   * - pulses at 200 Hz, 1 kHz and 10 kHz, rows pulse_count, pulse_count_python, pulse_ref_drift and pulse_switch_10k
+   * - pulses at 200 Hz, 1 kHz and 10 kHz, rows pulse_count, pulse_count_python, pulse_ref_drift, pulse_ref_distance and pulse_switch_10k
      - 54
      - 18.4
-     - 8.3
+     - 41.9
+     - 18.8
      - 9, with the next two
    * - pulses at 0.3 V and 0.9 V, rows pulse_count_range_200 and pulse_count_range_10k
      - 24
      - 19.2
-     - 3.8
+     - 49.3
+     - 9.9
      -
    * - pulses with the starts of R7
      - 8
      - 18.1
-     - 1.2
+     - 72.2
+     - 4.8
      -
    * - pulse_count_mismatch and pulse_ref_drift_mismatch
      - 80
      - 24.4
-     - 16.3
+     - 34.0
+     - 22.7
      - 8
    * - current_10k
      - 18
      - 9.6
-     - 1.4
+     - 11.8
+     - 1.8
      - 2
    * - stretch row pulse_count_20hz
      - 18
      - 13.8
-     - 2.1
+     - 15.5
+     - 2.3
      - 4, with the next
    * - stretch row current_1k
      - 18
      - 11.5
-     - 1.7
+     - 14.7
+     - 2.2
      -
-   * - fault no_hysteresis
+   * - settle
+     - 12
+     - 6.0
+     - 7.4
+     - 0.7
      - 1
-     - 30
-     - 0.5
-     - 8
-   * - the whole spec check
-     - 232
-     -
-     - 35.6
-     -
 
-The points of one sign-off run take 70.9 minutes of one core, and the spec check took 2137 s. Two benches overrun their allowance. The pulses part takes 13.3 minutes against 9, and pulse_count_mismatch 16.3 minutes against 8. A 200 Hz sample simulates about five cycles, the start, two holds of REF and the counted cycle, and its noise steps add a time point every 5 us in the windows. The plan's order for an overrun is already applied: REF starts at its periodic level, one whole cycle is counted, and the noise sits only in windows. We left the locked samples and corners as they are, and the overruns stand here with their figures. The whole CI run stays within 60 minutes (README, section "CI").
+The spec check took 3854 s, against 1973 s before this step, and ``make test`` took 4083 s without the comparator's corner and floor studies, which took 603 s and 160 s with two jobs in the CI run of commit ebc5b72 on 6 cores. The committed ``make test`` runs both studies, so CI now takes about 80 minutes on 2 cores, over the 60 minutes that it may take. signoff/pending lists that overrun.
+
+- **Where the time went.** A 10 kHz point costs about 690 time points a cycle, 585 of them in steps under 0.2 us at the comparator's two edges, and it now simulates about 24 cycles, 20 of them while R's loop settles, against about 4 before. That triples the 10 kHz points. A mismatch sample simulates the trial, the wait for the release, the free cycle and the counted cycle, about 22 ms at 200 Hz.
+- **What we tried.** trtol 7 saved 10% to 35% a run and failed the test of section "Numerics", so the bench keeps trtol 1. A step cap of a five-hundredth of the period at 200 Hz and 1 kHz stopped a locked point. Holding IN 1 mV or 2 mV above the cycle mean before the release, to start R's loop nearer its periodic state, did not shorten its settling (scratch, 10 kHz sine at 0.4 V at tt).
+- **What is left.** The plan's order for an overrun is applied, and the locked samples and corners stay as they are. The choices left are the team's: a shorter loop settle at 10 kHz, which gives up the three start phases' agreement within 0.1 mV, the comparator's floor moved into the offset_dc rows as the plan intends, or a looser truncation tolerance against the test that the issue set.

@@ -204,24 +204,18 @@ def test_hand_check_either_side_of_its_tolerance(tmp_path):
             pulses.hand_check(*write_logs(tmp_path, average + difference * tolerance), 0.4, 0, SLOPES)
 
 
-def test_hand_check_against_the_free_run_either_side(tmp_path):
+@pytest.mark.parametrize(
+    "figure, message",
+    [("free_average", "bench and the free run"), ("periodic", "periodic level and the hand figure")],
+)
+def test_hand_check_of_the_free_run_and_the_periodic_level_either_side(tmp_path, figure, message):
     average, shift = hand()
     tolerance = pulses.HAND_FRACTION * shift
     for difference in (0.99, -0.99):
-        pulses.hand_check(*write_logs(tmp_path, average, free_average=average + difference * tolerance), 0.4, 0, SLOPES)
+        pulses.hand_check(*write_logs(tmp_path, average, **{figure: average + difference * tolerance}), 0.4, 0, SLOPES)
     for difference in (1.01, -1.01):
-        with pytest.raises(pulses.PulsesError, match="bench and the free run"):
-            pulses.hand_check(*write_logs(tmp_path, average, free_average=average + difference * tolerance), 0.4, 0, SLOPES)
-
-
-def test_hand_check_of_the_periodic_level_either_side(tmp_path):
-    average, shift = hand()
-    tolerance = pulses.HAND_FRACTION * shift
-    for difference in (0.99, -0.99):
-        pulses.hand_check(*write_logs(tmp_path, average, periodic=average + difference * tolerance), 0.4, 0, SLOPES)
-    for difference in (1.01, -1.01):
-        with pytest.raises(pulses.PulsesError, match="periodic level and the hand figure"):
-            pulses.hand_check(*write_logs(tmp_path, average, periodic=average + difference * tolerance), 0.4, 0, SLOPES)
+        with pytest.raises(pulses.PulsesError, match=message):
+            pulses.hand_check(*write_logs(tmp_path, average, **{figure: average + difference * tolerance}), 0.4, 0, SLOPES)
 
 
 def test_hand_check_needs_a_settled_free_run(tmp_path):

@@ -109,7 +109,7 @@ The comparator is built in cells/comparator.rs and joins the filter in the slice
 | Comparator study | python/comparator_study.py | the trip bench at every corner with the switching-time and current checks, the hysteresis floor over 40 mismatch samples at three corners, the hand calculation of the hysteresis, and the headroom sweep of the input pairs |
 | Sizing | crates/lassotile/src/sizing.rs | the comparator's bias currents, mirrors and pairs, and the feedback ratio against the floor and against a positive ln(alpha1 alpha2) at 3 sigma |
 
-The hysteresis is 10.9 mV at tt, 8.5 mV at ss_cold and 12.5 mV at ff_hot, and no mismatch sample falls under 2.5 mV. `make comparator-study` runs the corners and the floor over 120 samples outside CI, which dropped them when REF's forced search lengthened the pulses bench. The last CI run that ran them was that of commit ebc5b72, on 6 cores, and it passed both. CI still runs the hand calculation, the headroom check and the floor on two samples in the no_hysteresis fault. OUT switches within 4.21 us into 50 fF at the three corners. The comparator draws 21 nA at tt and 27.5 nA at ff_hot at 1.2 V, the latter over the plan's 25 nA and listed on signoff/pending with the net REF leakage of 1.23 pA at ff_hot and 0.4 V.
+The hysteresis is 10.9 mV at tt, 8.5 mV at ss_cold and 12.5 mV at ff_hot, and no mismatch sample falls under 2.5 mV. OUT switches within 4.21 us into 50 fF at the three corners. The comparator draws 21 nA at tt and 27.5 nA at ff_hot at 1.2 V, the latter over the plan's 25 nA and listed on signoff/pending with the net REF leakage of 1.23 pA at ff_hot and 0.4 V.
 
 ## Slicer study, step 4
 
@@ -245,12 +245,12 @@ signoff/pending lists every part of release 0.1 that is not built yet, and `make
 
 ## CI
 
-.ci/run installs numpy, pytest, spicelib and the klayout module from PyPI and the crates through cargo, then runs `make test`. On a clean clone of commit 01098f1 with an empty HOME and the run held to 2 cores by taskset, `make test` took 2815 s, 46 min 55 s, and the whole CI run 2819 s, which leaves about 13 of the 60 minutes that CI may take. Another CI run of the same commit shared the machine on six other cores for its first 26 minutes.
+.ci/run installs numpy, pytest, spicelib and the klayout module from PyPI and the crates through cargo, then runs `make test`. CI now takes longer than the 60 minutes that it may take on 2 cores, and signoff/pending lists the overrun.
 
-- `signoff run signoff/slicer.toml` ran 232 bench points in its spec check in 1973 s, and its fault check took 24 s. An earlier run on 2 cores, of commit 3fb3ab0 before the three-level count, took 2273 s for the same spec check, so the three-level count did not lengthen it. doc/slicer_study.rst, section "Time on 2 cores", gives each bench's time against the plan's allowance from an earlier run.
-- The hand check's free run took about 35 s.
-- The comparator study took 671 s, 124 s for the sixteen points of `comparator_study.py corners` and 529 s for the 120 mismatch samples of `comparator_study.py floor`, each with two jobs.
-- The build, the Rust and Python tests, the facts check, `signoff run signoff/primitives.toml` with its ten cells and the hand check took the remaining 147 s.
+- On a clean clone of commit ca1e462 with an empty HOME and the run held to 2 cores by taskset, `make test` took 4083 s, 68 min, without the comparator's corner and floor studies. Another CI run shared the machine on six other cores for its first 23 minutes.
+- `signoff run signoff/slicer.toml` took 3854 s for its spec check there, against 1973 s before REF's forced search, and 37 s for its fault check. doc/slicer_study.rst, section "Time on 2 cores", gives each bench's time against the plan's allowance.
+- The committed `make test` runs both comparator studies again. They took 160 s and 603 s with two jobs in the CI run of commit ebc5b72 on 6 cores, and 124 s and 529 s in the 2-core run of commit 01098f1, so the whole CI takes about 80 minutes on 2 cores.
+- The build, the Rust and Python tests, the facts check, `signoff run signoff/primitives.toml`, the hand check's free run and the other checks took the remaining 192 s of the run of ca1e462.
 
 ## Repository
 
