@@ -218,7 +218,7 @@ trtol 7 fails the test. The 10 kHz square and sawtooth move REF's level by 0.15 
 Time on 2 cores
 ---------------
 
-The table gives the wall time of each bench point, from the start and end times of its run folder, in two CI runs on clean clones held to 2 cores by taskset, where signoff runs two points at a time. The column before this step repeats the figures that this section gave for the bench that started REF at its operating point. The column of this step is the run of commit ca1e462, which left out the comparator's corner and floor studies. Another CI run shared the machine on six other cores for its first 23 minutes. Its bench is the one committed here but for a free cycle at 20 Hz that the committed bench drops, and trtol is 1.
+The table gives the wall time of each bench point, from the start and end times of its run folder, in two CI runs on clean clones held to 2 cores by taskset, where signoff runs two points at a time. The column before this step repeats the figures that this section gave for the bench that started REF at its operating point. The column of this step is the run of commit ca1e462, which left out the comparator's corner and floor studies. Another CI run shared the machine on six other cores for its first 23 minutes. Its bench is the one committed here, with trtol 1.
 
 .. list-table::
    :header-rows: 1
@@ -281,5 +281,5 @@ The table gives the wall time of each bench point, from the start and end times 
 The spec check took 3854 s, against 1973 s before this step, and ``make test`` took 4083 s without the comparator's corner and floor studies, which took 603 s and 160 s with two jobs in the CI run of commit ebc5b72 on 6 cores. The committed ``make test`` runs both studies, so CI now takes about 80 minutes on 2 cores, over the 60 minutes that it may take. signoff/pending lists that overrun.
 
 - **Where the time went.** A 10 kHz point costs about 690 time points a cycle, 585 of them in steps under 0.2 us at the comparator's two edges, and it now simulates about 24 cycles, 20 of them while R's loop settles, against about 4 before. That triples the 10 kHz points. A mismatch sample simulates the trial, the wait for the release, the free cycle and the counted cycle, about 22 ms at 200 Hz.
-- **What we tried.** trtol 7 saved 10% to 35% a run and failed the test of section "Numerics", so the bench keeps trtol 1. A step cap of a five-hundredth of the period at 200 Hz and 1 kHz stopped a locked point. Holding IN 1 mV or 2 mV above the cycle mean before the release, to start R's loop nearer its periodic state, did not shorten its settling (scratch, 10 kHz sine at 0.4 V at tt).
+- **What we tried.** trtol 7 saved 10% to 35% a run and failed the test of section "Numerics", so the bench keeps trtol 1. A step cap of a five-hundredth of the period at 200 Hz and 1 kHz stopped a locked point. Holding IN 1 mV or 2 mV above the cycle mean before the release, to start R's loop nearer its periodic state, did not shorten its settling (scratch, 10 kHz sine at 0.4 V at tt started at phase 0.5).
 - **What is left.** The plan's order for an overrun is applied, and the locked samples and corners stay as they are. The choices left are the team's: a shorter loop settle at 10 kHz, which gives up the three start phases' agreement within 0.1 mV, the comparator's floor moved into the offset_dc rows as the plan intends, or a looser truncation tolerance against the test that the issue set.
