@@ -2,7 +2,7 @@ CELLS := pair_s pair_m pair_l mirror_s mirror_m mirror_l pair_pmos_m mirror_pmos
 BLOCKS := slicer comparator
 LASSOTILE := target/release/lassotile
 
-.PHONY: all generator test pulses-ss-cold pulses-ff-hot facts facts-check size clean
+.PHONY: all generator test pulses-ss-cold pulses-ff-hot pulses-crossings facts facts-check size clean
 
 # VIEWS OF EVERY CELL
 all: generator
@@ -52,6 +52,16 @@ pulses-ff-hot: all
 	-signoff sim signoff/slicer.toml pulses $(PULSES_FF_HOT) --out build/pulses_ff_hot
 	python3 python/pulses.py misses build/pulses_ff_hot/spec/values.csv $(COUNT_ROWS)
 	python3 python/pulses.py switching build/pulses_ff_hot/spec/pulses
+
+# COUNT AT EVERY CROSSING, OUTSIDE CI
+# The 1 kHz sine at both levels, with each corner's transistors and passives at every temperature
+# and supply of the specification's ranges.
+CROSSINGS := --corner tt,ss_cold,ff_hot --samples 0 --at freq=1000 --at level=0.4,0.8 --at shape=0 \
+	--at temp=-40,27,85 --at vdd=1.08,1.2,1.32
+
+pulses-crossings: all
+	-signoff sim signoff/slicer.toml pulses $(CROSSINGS) --out build/pulses_crossings
+	python3 python/pulses.py misses build/pulses_crossings/spec/values.csv pulse_count pulse_count_python
 
 # PROCESS FACTS FROM THE KIT'S MODELS
 facts:

@@ -132,13 +132,15 @@ pub fn slicer() -> Block {
         &[('A', ["LOOPMIRROR", "R", "LOOPNTAIL"]), ('B', ["LOOPSINK", "IN", "LOOPNTAIL"])],
         &["DABBAD"],
     ));
+    // The copy into G is twice its diode. At the top of IN's range at low supply only the nmos pair
+    // works, and at ff and -40 C G's diode then needs more than that pair's whole tail.
     block.group(group(
         "loop_mirror",
         Mos::pmos(1.0, 10.0),
         "VDD",
         MirrorBranch,
         &[('A', ["LOOPMIRROR", "LOOPMIRROR", "VDD"]), ('B', ["G", "LOOPMIRROR", "VDD"])],
-        &["DABBAD"],
+        &["DABBBBAD"],
     ));
     block.group(group("loop_return", Mos::pmos(1.0, 10.0), "VDD", MirrorBranch, &[('A', ["LOOPSINK", "LOOPSINK", "VDD"])], &["DAAD"]));
     block.group(group(

@@ -51,7 +51,7 @@ In normal operation both pairs compare IN with REF. Each pair device drains onto
 - The second stage turns MINUS into a rail-to-rail GAIN. The inverter's pull-up is limited to 24 nA, which sets the rising edge into 50 fF, and three short nmos in series keep both the off current and the gate tunnelling from GAIN to a few nanoamperes at ff_hot.
 - Every pmos device on a picoampere or nanoampere node and every nmos mirror keeps the plan's mirror rules, which ``lassotile size slicer`` checks (section "Sizing").
 
-``lassotile build comparator`` reports 78 devices with dummies and 2376 um2 of gate area. The slicer now has 169 devices and 6995 um2 of gate area.
+``lassotile build comparator`` reports 78 devices with dummies and 2376 um2 of gate area. The slicer now has 169 devices and 7015 um2 of gate area.
 
 The trip bench
 --------------
@@ -157,30 +157,32 @@ The comparator puts two gates on REF, those of comparator_pmos_pair_B and compar
      - 0.4 V
      - 0.8 V
    * - comparator pmos pair, REF gate
-     - 0.364
-     - -1.192
+     - 0.376
+     - -1.178
    * - its partner on R
-     - 0.307
-     - -1.263
+     - 0.406
+     - -1.100
    * - comparator nmos pair, REF gate
-     - 0.392
-     - -1.498
+     - 0.423
+     - -1.469
    * - its partner on R
-     - 0.159
-     - -1.666
+     - 0.401
+     - -1.550
    * - signed sum on REF, all terminals
-     - 14.503
-     - -0.596
+     - 14.581
+     - -0.523
    * - signed sum on R, all terminals
-     - 13.272
-     - -1.506
+     - 15.131
+     - 0.172
    * - net into REF, REF minus R
-     - 1.231
-     - 0.910
+     - -0.550
+     - -0.696
 
-The net leakage is 0.18 pA and 0.24 pA at tt, and at ff_hot 0.91 pA at 0.8 V, within 1.0 pA, and 1.23 pA at 0.4 V, over it. The comparator's share is 0.29 pA at 0.4 V and 0.24 pA at 0.8 V, and the filter's is 0.94 pA at 0.4 V as before. The partners do not match their twins exactly because R sits 22 mV above IN at ff_hot and 10 mV at tt, an offset of the replica loop, so each partner's source and drain sit some millivolts from its twin's. Doubling the loop's tails moved R to 28 mV below IN (scratch), so a fix belongs to the filter. The miss stands under lassotile:slicer:ref-leakage. The sizing code counts a partnered leak as zero and gives 0.48 pA on REF.
+At ff_hot the net leakage is -0.55 pA at 0.4 V and -0.70 pA at 0.8 V, out of REF and within 1.0 pA at both levels. At tt it is -0.04 pA and -0.01 pA. The comparator's share, its two REF gates less their partners, is -0.01 pA at 0.4 V and 0.00 pA at 0.8 V at ff_hot, and the filter's is -0.54 pA and -0.70 pA. At tt the comparator's share is 0.05 pA and 0.08 pA and the filter's -0.09 pA at both levels.
 
-By hand, gm_eff at ff_hot is 1.95 nS (doc/filter_study.rst), and the comparator's 0.29 pA moves REF by 0.15 mV. FS dc gives REF - IN of 0.92 mV at 0.4 V with the comparator and 0.74 mV without it, 0.18 mV apart.
+The partners do not match their twins exactly because R sits below IN, an offset of the replica loop, so each partner sits some millivolts from its twin. An operating point of the slicer (scratch) puts R 12.6 mV below IN at ff_hot with IN at 0.4 V and 19.0 mV below at 0.8 V, and 14.9 mV and 17.6 mV below at tt. In the comparator the pmos partner's difference and the nmos partner's nearly cancel. The sizing code counts a partnered leak as zero and gives 0.48 pA on REF.
+
+By hand, gm_eff at ff_hot is 2.00 nS (doc/filter_study.rst), and the comparator's -0.01 pA moves REF by less than 0.01 mV. FS dc gives REF - IN at ff_hot and 0.4 V of -0.366 mV with the comparator and -0.372 mV without it, 0.006 mV apart. The figure without it comes from FS dc on a copy of build/spice/slicer.spice with the comparator's devices removed (scratch).
 
 Input range
 -----------
@@ -213,9 +215,9 @@ The table also gives the figures of a single pair. A pmos pair alone stops at 0.
 The slicer with its comparator
 ------------------------------
 
-- REF - IN over 68 levels from 0.25 V to 0.92 V is 0.20 mV to 0.69 mV at tt, 0.16 mV to 1.89 mV at ss_cold, 0.60 mV to 1.25 mV at ff_hot and 0.61 mV to 3.33 mV at ff 85 C with 1.08 V (FS dc). At ss_cold with IN at 0.90 V the operating point came only from the transient fallback, which FS counts as a failure, so 271 of the 272 points converged. The grid was run with IBF at 2.0 nA only.
-- The slicer draws 33.2 nA at tt and 0.4 V with both bias currents (FS dc), 16.1 nA of it the filter's.
-- The settle bench now loads OUT with 50 fF and draws 1 nA from IBC. It needed the same gear integration and tolerances as the trip bench. With those, the step from 0.8 V to 0.9 V at ss_cold still stopped with a time step too small at 25.8 ms on every option we tried, and driving IN through 1 kohm let it finish. ``signoff sim signoff/slicer.toml settle --schematic`` then gives 12.5 ms to 39.8 ms over the twelve points, the worst from 0.8 V to 0.9 V at ss_cold, where the filter alone gave 40.1 ms. The settle row's schematic item still holds.
+- REF - IN over 68 levels from 0.25 V to 0.92 V is -0.25 mV to -0.06 mV at tt, -0.32 mV to 0.06 mV at ss_cold, -0.51 mV to -0.36 mV at ff_hot and -0.72 mV to -0.29 mV at ff 85 C with 1.08 V (FS dc). At ss_cold with IN at 0.57 V, 0.76 V and 0.90 V the operating point came only from the transient fallback, which FS counts as a failure, so 269 of the 272 points converged. The grid was run with IBF at 2.0 nA only.
+- The slicer draws 33.6 nA at tt and 0.4 V with both bias currents (FS dc), 16.4 nA of it the filter's (FS dc on the copy without the comparator, scratch).
+- The settle bench now loads OUT with 50 fF and draws 1 nA from IBC. It needed the same gear integration and tolerances as the trip bench. With those, the step from 0.8 V to 0.9 V at ss_cold still stopped with a time step too small at 25.8 ms on every option we tried, and driving IN through 1 kohm let it finish. ``signoff sim signoff/slicer.toml settle --schematic`` then gives 12.6 ms to 40.4 ms over the twelve points, the worst from 0.8 V to 0.9 V at ss_cold. The settle row's schematic item still holds.
 
 Options
 -------
@@ -238,6 +240,5 @@ Known limits
 
 - The hysteresis is about 11 mV at tt against the plan's 4 mV (section "Hysteresis").
 - The supply current at ff_hot with 1.2 V is 27.5 nA to 27.7 nA against the plan's 25 nA.
-- The net leakage into REF at ff_hot with IN at 0.4 V is 1.23 pA against 1.0 pA.
 - The latch delay at 10 kHz is 38 us to 54 us. The pulses bench must show one edge of each sense in every cycle.
-- The comparator's gate area is 2376 um2, and the slicer's 6995 um2, against the plan's 1700 um2 for devices beside the MIM.
+- The comparator's gate area is 2376 um2, and the slicer's 7015 um2, against the plan's 1700 um2 for devices beside the MIM.

@@ -31,7 +31,7 @@ Commands named below run from the project's root. ``lassotile size slicer`` prin
      - high
      - Every gate on REF is listed with its area and its bias at ff_hot, and the sum stays within 1.0 pA.
      - The devices bench measures gate current per um2 at the biases of REF's gates. The sizing code sums REF's list against 1.0 pA. REF - IN at ff_hot against the sum over gm_eff by hand.
-     - Run, passing for the filter alone and failing for the slicer at ff_hot and 0.4 V. The sizing code still gives 3.75 pA on REF in the plan's starting point (section "Sizing of the starting point"). In the built filter every gate and diffusion on REF has a partner on the replica node R, which follows IN. python/filter_study.py leakage lists both nodes at ff_hot, and what reaches REF, the signed sum on REF minus that on R, is 0.93 pA at 0.4 V and 0.72 pA at 0.8 V. Over gm_eff that is +0.48 mV and +0.37 mV by hand, against +0.74 mV and +0.52 mV of REF - IN (doc/filter_study.rst, section "REF leakage"). With the comparator's two REF gates and their partners on R the net is 1.23 pA at 0.4 V, over the budget, and 0.91 pA at 0.8 V, which stands on signoff/pending (doc/comparator_study.rst, section "REF leakage").
+     - Run and passing. The sizing code still gives 3.75 pA on REF in the plan's starting point (section "Sizing of the starting point"). In the slicer every gate and diffusion on REF has a partner on the replica node R, which follows IN. python/filter_study.py leakage lists both nodes at ff_hot, with the comparator's two REF gates and their partners on R, and what reaches REF, the signed sum on REF minus that on R, is -0.55 pA at 0.4 V and -0.70 pA at 0.8 V. Over gm_eff that is -0.27 mV and -0.35 mV by hand, against -0.37 mV and -0.42 mV of REF - IN (doc/filter_study.rst, section "REF leakage").
    * - R3
      - Any bench at ff_hot. A mirror near its own Vgs = 0 current loses its ratio, and a pmos mirror of W/L near 1 pulls REF to VDD.
      - high
@@ -161,7 +161,7 @@ Two more results bear on step 2.
 Filter of study step 2
 ~~~~~~~~~~~~~~~~~~~~~~
 
-We chose the candidate with complementary input pairs and a replica that follows IN, among three that were simulated at tt, ss_cold and ff_hot. Its sink on REF and a replica share gate and source, matched cascodes hold their drains at one voltage, and a loop with its own complementary pair holds the replica node at IN, so that the leakage of REF's devices is cancelled by identical devices on the replica node. It settles within 40.1 ms at every point of the settle row, holds REF - IN within 1.7 mV at the three corners, and keeps the net leakage on REF within 1.0 pA. At 0.6 V and tt its offset over 40 samples has a mean of 0.02 mV and a sigma of 2.10 mV, twice the plan's share for the filter. It draws 16.1 nA at tt with IBF and has 4618 um2 of gate area. doc/filter_study.rst holds the figures of all three candidates and the reasons for the choice. The tau floor of 2.2 ms from R22 holds with a least tau of 3.68 ms at ff_hot.
+We chose the candidate with complementary input pairs and a replica that follows IN, among three that were simulated at tt, ss_cold and ff_hot. Its sink on REF and a replica share gate and source, matched cascodes hold their drains at one voltage, and a loop with its own complementary pair holds the replica node at IN, so that the leakage of REF's devices is cancelled by identical devices on the replica node. It settles within 40.4 ms at every point of the settle row, holds REF - IN within 0.52 mV at the three corners, and keeps the net leakage on REF within 1.0 pA. At 0.6 V and tt its offset over the 39 of 40 samples that converge has a mean of -0.22 mV and a sigma of 2.08 mV, twice the plan's share for the filter. It draws 16.4 nA at tt with IBF and has 4638 um2 of gate area. doc/filter_study.rst holds the figures of all three candidates and the reasons for the choice. The tau floor of 2.2 ms from R22 holds with a least tau of 3.58 ms at ff_hot.
 
 Comparator of study step 3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -367,10 +367,15 @@ Findings of the plan's sixth review round, first repair of the pulses bench
 The plan's sixth review round adds R35 to R49. The first repair of the pulses bench answers R38, R40, R41 and R42, and writes R43 and R49 as cases outside CI with their misses on signoff/pending. The second repair answers R39 and R47, and the others come with the stacks' repair, the area step and the resizes. Every figure below comes from ``signoff run signoff/slicer.toml`` on this tree unless it names another command.
 
 - R38, a runt on OUT was not counted. Run and passing. Both counters count rising and falling edges at 10%, 50% and 90% of VDD, each of the six counts must equal the cycles, and miscount adds every difference and every narrow pulse at each level. The case decks runt_low.sp (a 2 us runt to 0.55 V) and runt_middle.sp (to 0.66 V) give miscount 3 and 6 through both counters, where a count at the middle level alone gives 0 and 9. Every pulse, drift and switching item that held before still holds at every corner with the three-level count, with the same figures as before (doc/slicer_study.rst, section "Figures at three corners").
-- R39, REF's drift rule did not scale with frequency. Run and passing, with one miss that the new start brought out. The bench holds REF through a conductance of 1 mS at its operating point for one cycle, 2 ms after the release once the replica loop has settled, and takes REF's periodic level as the level at which the current into that source would average zero. The slope comes from two operating points with REF forced 1 mV either side, and a second settled cycle gives a secant where the estimate lies more than 1 mV away. REF is released at that level. The project row pulse_ref_distance holds REF's window average within 0.5 mV of the level at every point of pulse_ref_drift, and pulse_ref_drift stays as it was. At 10 kHz and tt the 0.4 V sine from phases 0, 0.5 and 0.75 gives window averages within 0.065 mV of each other (doc/slicer_study.rst, section "REF's periodic level"). With REF at its level, the 10 kHz sawtooth at 0.8 V at ss_cold no longer brings OUT up at the wave's falls, miscount 6, and that point of pulse_count, pulse_count_python and pulse_switch_10k stands on signoff/pending.
+- R39, REF's drift rule did not scale with frequency. Run and passing. The bench holds REF through a conductance of 1 mS at its operating point for one cycle, 2 ms after the release once the replica loop has settled, and takes REF's periodic level as the level at which the current into that source would average zero. The slope comes from two operating points with REF forced 1 mV either side, and a second settled cycle gives a secant where the estimate lies more than 1 mV away. REF is released at that level. The project row pulse_ref_distance holds REF's window average within 0.5 mV of the level at every point of pulse_ref_drift, and pulse_ref_drift stays as it was. At 10 kHz and tt the 0.4 V sine from phases 0, 0.5 and 0.75 gives window averages within 0.138 mV of each other (doc/slicer_study.rst, section "REF's periodic level").
 - R40, the Python count was never held on the noisy samples. Run and passing. The project row pulse_count_python_mismatch holds miscount_py over the 80 samples of pulse_count_mismatch, from the same runs, and all 80 count every edge.
 - R41, the counter tests could not fail on a wrong window or narrow limit. Run and passing. late.sp puts a glitch before a window that opens at 2.0 ms, long_narrow.sp and long_wide.sp put 200 us and 300 us pulses on a 5 ms period. python/tests/test_pulses.py runs all twelve case decks through both counters, which agree on every deck.
-- R42, the hand check compared REF with itself. Run and passing. The hand figure solves the two input pairs' tanh laws over one cycle of the wave, with n from the process facts and the tails and the DC offset from an operating point with IN at the level. A free run of 10 cycles with nothing held, 10.6 tau at tt, is the second simulation. At the 200 Hz sine at 0.4 V at tt the bench gives 394.218 mV, the hand figure 394.253 mV and the free run 394.196 mV, within the tolerance of 0.238 mV, half the rectification shift. ``make test`` runs the check after the sign-off run, and it fails on a missing or garbled figure (doc/slicer_study.rst, section "REF's periodic level").
+- R42, the hand check compared REF with itself. Run and passing. The hand figure solves the two input pairs' tanh laws over one cycle of the wave, with n from the process facts and the tails and the DC offset from an operating point with IN at the level. A free run of 10 cycles with nothing held, 10.6 tau at tt, is the second simulation. At the 200 Hz sine at 0.4 V at tt the bench's periodic level is 393.671 mV, the hand figure 393.778 mV and the free run 393.582 mV, within the tolerance of 0.238 mV, half the rectification shift. ``make test`` runs the check after the sign-off run, and it fails on a missing or garbled figure (doc/slicer_study.rst, section "REF's periodic level").
 - R43, pulses under mismatch at ss_cold lose whole cycles. Run and failing, listed. ``make pulses-ss-cold`` runs the 10 kHz sine at 0.8 V at ss_cold over CI's 40 seeds outside CI. 7 of the 40 samples lose the counted cycle, miscount 6 from both counters, as the review found. The case stands on signoff/pending until the filter's rebuild and the comparator's fit.
 - R47, the distance rule at 10 kHz asked for more than the bench resolved. Run and passing. No figure takes tau_ms, which the bench no longer prints. At the review's point, the 10 kHz square at 0.9 V at ss_cold, the distance moved by 0.0004 mV, from +0.0432 mV to +0.0436 mV, with reltol, chgtol and trtol ten times tighter, within the 0.1 mV that the review asks. abstol stayed at 10 fA, because 1 fA stopped the run 28 ns in. REF's level itself moved by 0.32 mV there, from 892.366 mV to 892.047 mV, and trtol 7 moved the levels of the 10 kHz square and sawtooth by up to 0.54 mV, so the bench keeps trtol 1 (doc/slicer_study.rst, section "Numerics").
 - R49, OUT's switching time was held on the nominal sample only. Run and failing, listed. ``make pulses-ff-hot`` runs the 10 kHz sawtooth at 0.8 V at ff_hot over CI's 40 seeds outside CI. t_switch_us reaches 5.03 us there, and 5.14 us over 40 samples from seed 6363, the review's draw (``signoff sim`` with ``--seed 6363``). The same run found a miss that the review's draw did not have. Sample 30 of CI's seeds never brings OUT above 0.6 V and makes a runt at each fall of the wave, miscount 5. Both cases stand on signoff/pending until the comparator's fit.
+
+Findings of our own runs
+------------------------
+
+- F1, at ff, -40 C and 1.08 V the replica loop lost R, and OUT never rose at 0.8 V. Run and passing. The loop mirror's copy into G is twice its diode, and row pulse_count_ff_cold holds the point.

@@ -1,9 +1,9 @@
 Slicer study, step 4: pulse count, supply current and the no_hysteresis fault
 ============================================================================
 
-This step brings rows 1 and 3 of the slicer to their schematic items at tt, ss_cold and ff_hot. It adds the pulses bench, which counts OUT's edges under the log-law stimulus with two counters, and the current bench. This note describes both benches, gives their figures at the three corners, and then covers REF's periodic level, mismatch and noise, the planted fault, the numerics and the CI time.
+This step brings rows 1 and 3 of the slicer to their schematic items at tt, ss_cold and ff_hot. It adds the pulses bench, which counts OUT's edges under the log-law stimulus with two counters, and the current bench. This note describes both benches, gives their figures at the three corners, and then covers the crossings of the ranges, REF's periodic level, mismatch and noise, the planted fault, the numerics and the CI time.
 
-Every figure comes from ``signoff run signoff/slicer.toml`` on the committed tree unless it names another command, and all of them are on the schematic netlist build/spice/slicer.spice, since the slicer has no layout yet. Figures marked (scratch) come from runs of the same decks with other settings in a scratch folder, which are not kept.
+Every figure comes from ``signoff run signoff/slicer.toml`` on the committed tree unless it names another command, and all of them are on the schematic netlist build/spice/slicer.spice, since the slicer has no layout yet. Figures marked (scratch) come from runs of the same decks with other settings in a scratch folder, which are not kept. Those scratch runs, and the runs of sections "Planted fault", "Numerics" and "Time on 2 cores", used the slicer as it stood before the copy of the replica loop's mirror into G was made twice its diode, and we have not repeated them.
 
 The pulses bench
 ----------------
@@ -54,46 +54,68 @@ Figures at three corners
      - ff_hot
    * - miscount and miscount_py, 18 points each (edges)
      - 0 at every point
-     - 6 at the 10 kHz sawtooth at 0.8 V, 0 at the other 17
+     - 0 at every point
      - 0 at every point
    * - ref_drift_mv over the counted cycle
-     - -0.131 to 0.111
-     - -0.141 to 0.159
-     - -0.140 to 0.111
+     - -0.133 to 0.097
+     - -0.117 to 0.083
+     - -0.133 to 0.101
    * - ref_distance_mv, REF's window average less its periodic level
-     - -0.073 to 0.268
-     - -0.481 to 0.329
-     - -0.065 to 0.204
+     - -0.103 to 0.263
+     - -0.056 to 0.393
+     - -0.138 to 0.160
    * - t_switch_us at 10 kHz
      - 2.15
-     - 1.78 at five points, none at the sawtooth at 0.8 V
-     - 4.44
+     - 1.77 to 1.78
+     - 4.40 to 4.44
    * - idd_na at 10 kHz and 1.2 V
-     - 37.0 to 37.7
-     - 32.8 to 35.3
-     - 44.3 to 45.1
+     - 37.4 to 38.0
+     - 33.5 to 35.7
+     - 44.8 to 45.5
    * - idd_na at 1 kHz and 1.2 V (stretch row)
-     - 34.5 to 35.1
-     - 30.8 to 33.4
-     - 40.6 to 40.9
+     - 34.9 to 35.4
+     - 31.5 to 33.7
+     - 41.0 to 41.2
    * - ref_dc_mv at 0.4 V and 0.8 V
-     - 0.26 and 0.21
-     - 0.27 and 1.65
-     - 0.93 and 0.63
+     - -0.22 and -0.13
+     - -0.32 and 0.02
+     - -0.37 and -0.45
 
-The project's rows hold at every point, and the locked rows at every point but one.
+The locked rows and the project's rows hold at every point.
 
 - The input range's ends (R18), rows pulse_count_range_200 at three shapes and pulse_count_range_10k with the square, at 0.3 V and 0.9 V: all 24 points count every edge.
 - The starts of R7, the 10 kHz square at s(0) = -1 and the sawtooth at s(0) = +0.5, at tt and ff_hot: 0 at all eight points.
-- REF's drift over the counted cycle within 0.5 mV (R17), row pulse_ref_drift: within -0.141 mV to 0.159 mV at all 54 points.
-- REF's window average within 0.5 mV of its periodic level (R39, R47), row pulse_ref_distance: within -0.481 mV to 0.329 mV at all 54 points. The worst is the 200 Hz sawtooth at 0.8 V at ss_cold, one of the points with a second trial.
+- Fast transistors at -40 C and 1.08 V, row pulse_count_ff_cold: the 1 kHz sine at 0.8 V counts every edge. Section "Crossings" gives the count at every crossing of the ranges.
+- REF's drift over the counted cycle within 0.5 mV (R17), row pulse_ref_drift: within -0.133 mV to 0.101 mV at all 54 points.
+- REF's window average within 0.5 mV of its periodic level (R39, R47), row pulse_ref_distance: within -0.138 mV to 0.393 mV at all 54 points. The worst is the 200 Hz square at 0.4 V at ss_cold.
 - OUT's switching time within 5 us at 10 kHz (R20), row pulse_switch_10k: 4.44 us at most, at ff_hot.
 
-The locked rows pulse_count, pulse_count_python and pulse_switch_10k miss at one point, the 10 kHz sawtooth at 0.8 V at ss_cold, which counted every edge with the bench before. REF is released at its periodic level, 799.41 mV, 1.8 mV above its operating point. OUT then rises at no fall of the wave, though IN falls 40 mV below REF. In the forced cycles before the release the comparator turned at each fall. On the bench before the second trial, which released REF at 799.78 mV, the point failed in the same way, and so did a run of it with the step capped at 0.1 us (scratch). There the latch's node PLUS stood at 0.83 V at the top of the wave after the release, against 0.73 V in the forced cycles, and the fall did not flip it. The point stands on signoff/pending with the mismatch case of R43 at the same corner and level, for the comparator's fit in study step 8.
+The supply current at 10 kHz is a sixth of row 3's 250 nA. As a second figure, the filter's DC current at 0.4 V with IBF included, 16.4 nA at tt, plus the comparator's 21.0 nA on its trip bench with IBC included, gives 37.4 nA, against 37.4 nA here (CS corners, doc/comparator_study.rst). The filter's figure comes from FS dc on a copy of the slicer's netlist without the comparator's devices, with 1 Mohm from IBC to VDD for the bench's IBC source and its 1 nA taken off (scratch). At ff_hot the sum is 18.0 nA plus 27.5 nA, 45.5 nA, against 44.8 nA. The comparator's switching adds little at 10 kHz, since 50 fF swung by 1.2 V at 10 kHz takes 0.6 nA.
 
-The supply current at 10 kHz is a sixth of row 3's 250 nA. As a second figure, the filter study's DC current at 0.4 V with IBF included, 16.1 nA at tt, plus the comparator's 21.0 nA on its trip bench with IBC included, gives 37.1 nA, against 37.0 nA here (FS dc and CS corners, doc/filter_study.rst and doc/comparator_study.rst). At ff_hot the sum is 17.5 nA plus 27.5 nA, 45.0 nA, against 44.3 nA. The comparator's switching adds little at 10 kHz, since 50 fF swung by 1.2 V at 10 kHz takes 0.6 nA.
+The stretch row pulse_count_20hz gives no figure at 9 of its 18 points, because ngspice stops at an edge there (section "Numerics"), and the 20 Hz sawtooth at ff_hot miscounts 3 edges at both levels. It gates nothing and is printed as it stands.
 
-The stretch row pulse_count_20hz gives no figure at 6 of its 18 points, because ngspice stops at an edge there (section "Numerics"), and the 20 Hz sawtooth at ff_hot miscounts 3 edges at both levels. It gates nothing and is printed as it stands.
+Crossings
+---------
+
+The specification's corners span ss, tt and ff transistors, -40 C to 85 C and 1.08 V to 1.32 V. ``make pulses-crossings`` runs the 1 kHz sine at 0.4 V and 0.8 V with each corner's transistors and passives at every temperature of -40 C, 27 C and 85 C and every supply of 1.08 V, 1.2 V and 1.32 V, 54 points. It runs outside CI, at 1 kHz because those are the count bench's shortest runs, 34 s to 55 s a point in the sign-off run against 40 s to 58 s at 200 Hz and 72 s to 118 s at 10 kHz. The 54 points took 36 s to 131 s each with eight runs sharing the machine. The project row pulse_count_ff_cold keeps one crossing in CI, the 0.8 V level with ff transistors at -40 C and 1.08 V, where the replica loop once lost R.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over the 54 points
+     - Value
+   * - miscount and miscount_py
+     - 0 at every point
+   * - ref_dc_mv, REF - IN at the operating point
+     - -0.77 (ss, 85 C, 1.32 V, 0.4 V) to 0.55 (ff, -40 C, 1.32 V, 0.4 V)
+   * - ref_distance_mv
+     - -0.126 to 0.013
+   * - ref_drift_mv
+     - -0.040 to 0.157
+   * - t_switch_us
+     - 1.77 to 4.44
+   * - points with a second trial
+     - 4, the 0.4 V level with ff transistors at -40 C at each supply, and the 0.8 V level at tt, 27 C and 1.08 V
 
 REF's periodic level
 --------------------
@@ -102,10 +124,10 @@ The bench before this step started REF at its operating point and judged REF's d
 
 - **R's loop.** With REF held at its operating point on the 10 kHz sine at 0.4 V at tt, the current into the source over each cycle moved from 6.5 pA, -0.15 pA and 3.6 pA in the first cycle after the release, for the start phases 0, 0.5 and 0.75, to 0.67 pA to 0.72 pA 2 ms later and 0.69 pA to 0.70 pA 2.8 ms later, while the cycle average of the replica node R moved by 0.7 mV to 1.9 mV (scratch runs of 30 cycles with REF held). The loop that sets the sinks' gate G from R and IN settles over about 2 ms, so the trial begins 2 ms after the release, or 0.2 of a period where that is longer. At 200 Hz and 1 kHz that is the start of the bench before.
 - **Slope.** A second trial just after a step of REF does not give the slope, because the loop answers the step over the same 2 ms. On the same sine, a 1 mV step gave -0.67 pA/mV in the cycle after it and -1.34 pA/mV once settled 2 ms later (scratch, with trtol 7). The bench takes the slope from two operating points with IN at the cycle mean and REF forced 1 mV either side of its own, -1.48 pA/mV there, 10% steeper than the settled slope under the wave, which puts the level 0.05 mV low.
-- **Second trial.** At ss_cold and 0.8 V the operating points' slope lies far from the slope under the wave. On the 200 Hz sawtooth at 0.8 V the operating points gave -0.72 pA/mV and a settled step of 2.6 mV under the wave gave -1.21 pA/mV (scratch), so the first estimate lay 1.05 mV high and REF's window average 0.93 mV below it. Where the estimate lies more than 1 mV from the trial level, REF moves to the estimate, the loop settles again for 2 ms, and a second cycle gives the secant. That happens at 16 of the 86 nominal points, 14 at ss_cold, most of them at 0.8 V and 0.9 V, and the square at 0.9 V at tt at 200 Hz and 10 kHz. No point at ff_hot and no mismatch sample needs it.
+- **Second trial.** At ss_cold and 0.8 V the operating points' slope lies far from the slope under the wave. On the 200 Hz sawtooth at 0.8 V the operating points gave -0.72 pA/mV and a settled step of 2.6 mV under the wave gave -1.21 pA/mV (scratch), so the first estimate lay 1.05 mV high and REF's window average 0.93 mV below it. Where the estimate lies more than 1 mV from the trial level, REF moves to the estimate, the loop settles again for 2 ms, and a second cycle gives the secant. That happens at 4 of the 87 nominal points, the 10 kHz square at 0.3 V and the 1 kHz square at 0.8 V at ss_cold, and the square at 0.9 V at tt at 200 Hz and 10 kHz. No point at ff_hot and no mismatch sample needs it.
 - **Release.** REF is released where its ripple about the level would cross zero, from the charge of the last trial's current less its mean, so that REF starts near its periodic path. At 200 Hz the free ripple is no longer the held one's charge over the capacitor, and the run counts after one more free cycle.
 
-At 10 kHz and tt, the 0.4 V sine started at phases 0, 0.5 and 0.75 gives window averages of 394.258 mV, 394.193 mV and 394.226 mV, within 0.065 mV of each other, and periodic levels of 394.253 mV, 394.187 mV and 394.221 mV (``signoff sim signoff/slicer.toml pulses --corner tt --samples 0 --at freq=10000 --at level=0.4 --at shape=0``, which also runs the phases of the rows of R7). The spread comes from the loop, whose trial current 2 ms after the release still differs by 0.04 pA between the phases.
+At 10 kHz and tt, the 0.4 V sine started at phases 0, 0.5 and 0.75 gives window averages of 393.544 mV, 393.682 mV and 393.597 mV, within 0.138 mV of each other, and periodic levels of 393.541 mV, 393.676 mV and 393.592 mV (``signoff sim signoff/slicer.toml pulses --corner tt --samples 0 --at freq=10000 --at level=0.4 --at shape=0``, which also runs the phases of the rows of R7). The spread comes from the loop, whose trial current 2 ms after the release still differs by 0.20 pA between the phases, 0.36 pA to 0.56 pA.
 
 The distance needs less resolution than the level (R47). We ran the review's point, the 10 kHz square at 0.9 V at ss_cold, from the run folder of ``signoff sim`` with reltol, chgtol and trtol ten times tighter, 1e-5, 1e-19 and 0.1, by the deck's parameter tolerance. The distance moved from +0.0432 mV to +0.0436 mV, and from -0.0634 mV to -0.0605 mV for the start at phase 0.5. REF's level moved by 0.32 mV and 0.33 mV, from 892.366 mV to 892.047 mV at phase 0, because the trial's mean current of 4.35 pA fell to 4.10 pA. The move comes from the trial, and REF released at the level carries it into the window, so the distance does not see it. The level itself is uncertain by about 0.3 mV at the 10 kHz square. The tight run took 1660 s of one core against about 100 s.
 
@@ -121,17 +143,17 @@ We compare REF's average with a hand figure and a second simulation at one point
    * - rectification shift of the tanh law, tails of 1.995 nA pmos and 1.996 nA nmos
      - +0.476
    * - DC offset with IN at 0.4 V
-     - +0.260
+     - -0.215
    * - hand figure
-     - 394.253
-   * - free run, last of 10 cycles, moved -0.0038 mV from the cycle before
-     - 394.196
+     - 393.778
+   * - free run, last of 10 cycles, moved -0.0037 mV from the cycle before
+     - 393.582
    * - bench's periodic level
-     - 394.207
+     - 393.671
    * - bench's window average
-     - 394.321
+     - 393.711
 
-The bench's periodic level answers the hand figure's own question, REF held constant over the cycle, and lies 0.046 mV below it. The window average lies 0.069 mV above the hand figure and 0.125 mV above the free run, since REF at 200 Hz still carries part of its start error in the counted cycle (ref_distance_mv +0.114 mV). The check fails beyond half the rectification shift, 0.238 mV, for the level and the window average alike. That allows for REF's ripple over the cycle, which cut the shift by about 5% in a scratch integration of the same law with tau = 4.7 ms, and for the slope factor, which moves the shift by about 6% between n = 1.22 and 1.30. A filter with no rectification, or a REF that followed a cycle mean of the wrong sign or twice its size, misses by 0.48 mV, 13 mV and 6.5 mV. The earlier check took the DC offset with IN at the cycle mean, so its hand figure was REF's operating point and it compared REF with itself.
+The bench's periodic level answers the hand figure's own question, REF held constant over the cycle, and lies 0.107 mV below it. The window average lies 0.067 mV below the hand figure and 0.129 mV above the free run, since REF at 200 Hz still carries part of its start error in the counted cycle (ref_distance_mv +0.040 mV). The check fails beyond half the rectification shift, 0.238 mV, for the level and the window average alike. That allows for REF's ripple over the cycle, which cut the shift by about 5% in a scratch integration of the same law with tau = 4.7 ms, and for the slope factor, which moves the shift by about 6% between n = 1.22 and 1.30. A filter with no rectification, or a REF that followed a cycle mean of the wrong sign or twice its size, misses by 0.48 mV, 13 mV and 6.5 mV. The earlier check took the DC offset with IN at the cycle mean, so its hand figure was REF's operating point and it compared REF with itself.
 
 Mismatch and noise
 ------------------
@@ -140,7 +162,7 @@ pulse_count_mismatch runs the 200 Hz sine at 0.4 V and 0.8 V over 40 fixed-seed 
 
 The plan and the issue name a trrandom source for the noise. We measured that a trrandom source sets a breakpoint at every step from the start of the run to its end, and that ngspice's alter of its step at a stop did not take effect, while its amplitude did. In 5 us steps it cost 4.4 time points a step, about 50 s of one core for a sample. The bench therefore builds a piecewise-linear source of 5 us steps in the windows only, each step a gaussian value drawn by ngspice's sgauss, whose generator starts from the run's seed. A run repeats exactly, as trrandom's would, and its noise sets no breakpoint outside the windows.
 
-All 80 samples count every edge at the three levels with both counters, with 108 to 146 noise steps a sample. The project row pulse_count_python_mismatch holds the Python count of the same runs, which was printed and judged by nothing before (R40). REF drifts by -0.121 mV to -0.097 mV over the counted cycle and lies 0.060 mV to 0.148 mV above its periodic level, and ref_dc_mv spreads from -4.42 mV to 3.90 mV over the samples, the filter's mismatch offset at the operating point. No sample needs the second trial.
+All 80 samples count every edge at the three levels with both counters, with 112 to 149 noise steps a sample. The project row pulse_count_python_mismatch holds the Python count of the same runs, which was printed and judged by nothing before (R40). REF drifts by -0.120 mV to -0.104 mV over the counted cycle and lies 0.011 mV to 0.112 mV above its periodic level, and ref_dc_mv spreads from -4.91 mV to 3.58 mV over the samples, the filter's mismatch offset at the operating point. No sample needs the second trial.
 
 Two cases outside CI run the same bench over CI's 40 seeds at 10 kHz and 0.8 V, each in about 4 minutes on 8 cores with the bench before REF's forced search. ``make pulses-ss-cold`` runs the sine at ss_cold, where 7 samples lose the counted cycle (R43). ``make pulses-ff-hot`` runs the sawtooth at ff_hot, where OUT's switching time reaches 5.03 us and sample 30 makes only runts (R49). Both stand on signoff/pending with their figures, and doc/design_review.rst gives them in full. Their figures come from the bench before REF's forced search, and we did not run the two cases again in this step.
 
@@ -169,7 +191,7 @@ With these settings every point of the locked rows ran, and so did the 80 sample
 
 Earlier tries of a reltol of 3e-4, series resistors on VDD and IN, and other charge and truncation tolerances each fixed some of these points and broke others (scratch). A fourth try took each failure apart on copies of the sign-off run folders (scratch). Alone, an abstol of 1e-12 A fixed the two crawling points, and a maximum step of a thousandth of the period fixed the sawtooth at 0.3 V. An iteration limit of 100 a time point and a vntol of 10 uV did not fix the set, and first-order Gear took 214 s for one point. An abstol of 1e-12 A, 1e-13 A or 1e-14 A with the maximum step fixed all four points, in 16 s to 31 s each.
 
-The bench therefore sets abstol to 1e-14 A, 10 fA and a hundredth of the 1 pA that REF may take, and caps the step at a thousandth of the period. The sign-off run with both counts every edge at all 24 points of the range rows, and the figures of the other rows moved by at most 0.005 mV of drift and 0.001 us of switching time against the run before the change. ref_shift_mv moved by up to 0.66 mV, because ngspice's average of IN over the window follows the time grid. At the hand point IN's average is now 393.554 mV against the cycle mean of 393.517 mV, where the coarser grid gave 393.797 mV. The 20 Hz stretch row stopped at 8 of its 18 points then, where the cap is 50 us, and stops at 6 with the forced search. A cap of 5 us let three of the failing points finish, in 105 s to 115 s each, and two still stopped (scratch).
+The bench therefore sets abstol to 1e-14 A, 10 fA and a hundredth of the 1 pA that REF may take, and caps the step at a thousandth of the period. The sign-off run with both counts every edge at all 24 points of the range rows, and the figures of the other rows moved by at most 0.005 mV of drift and 0.001 us of switching time against the run before the change. ref_shift_mv moved by up to 0.66 mV, because ngspice's average of IN over the window follows the time grid. At the hand point IN's average is now 393.554 mV against the cycle mean of 393.517 mV, where the coarser grid gave 393.797 mV. The 20 Hz stretch row stopped at 8 of its 18 points then, where the cap is 50 us, and stops at 9 with the forced search and the present slicer. A cap of 5 us let three of the failing points finish, in 105 s to 115 s each, and two still stopped (scratch).
 
 The forced search adds three settings of its own.
 

@@ -1171,7 +1171,7 @@ pub fn complementary(facts: &Facts, capacitance: f64, tracking: bool) -> Result<
     // REPLICA LOOP THAT TRACKS IN
     let loop_tail_nmos = drawn("loop_nmos_tail_A", Nmos, tail_width, tail_length, tail_fingers);
     let loop_mirror_diode = drawn("loop_mirror_A", Pmos, 2.0, 10.0, 2);
-    let loop_mirror_copy = drawn("loop_mirror_B", Pmos, 2.0, 10.0, 2);
+    let loop_mirror_copy = drawn("loop_mirror_B", Pmos, 4.0, 10.0, 4);
     let loop_nmos_replica = drawn("loop_nmos_A", Nmos, 0.6, 20.0, 2);
     let loop_side = nmos_diode_current * loop_tail_nmos.squares() / nmos_diode.squares() / 2.0;
     branches.push(Branch { name: "replica loop nmos tail".into(), current: 2.0 * loop_side });

@@ -31,6 +31,7 @@ A stacked cell has one segment a row, and its dummy rows have every terminal on 
     make facts        # reruns the devices bench and rewrites the process facts
     make facts-check  # reruns it into build/facts and compares with the committed files
     make size         # sizes the slicer from the process facts
+    make pulses-crossings  # the 1 kHz count at every crossing of the corners' ranges, outside CI
 
 `lassotile build CELL` builds one cell, and `lassotile list` names them. `lassotile rows slicer` prints the footprint of every group of the slicer in both row styles, and with `--out FOLDER` it also writes each group's stacks as cells. Each cell lives in its own file under cells/. The slicer is a block of matched groups and a capacitor, and its build writes only build/spice/slicer.spice and build/report/slicer.txt until it has a layout.
 
@@ -109,7 +110,7 @@ The comparator is built in cells/comparator.rs and joins the filter in the slice
 | Comparator study | python/comparator_study.py | the trip bench at every corner with the switching-time and current checks, the hysteresis floor over 40 mismatch samples at three corners, the hand calculation of the hysteresis, and the headroom sweep of the input pairs |
 | Sizing | crates/lassotile/src/sizing.rs | the comparator's bias currents, mirrors and pairs, and the feedback ratio against the floor and against a positive ln(alpha1 alpha2) at 3 sigma |
 
-The hysteresis is 10.9 mV at tt, 8.5 mV at ss_cold and 12.5 mV at ff_hot, and no mismatch sample falls under 2.5 mV. OUT switches within 4.21 us into 50 fF at the three corners. The comparator draws 21 nA at tt and 27.5 nA at ff_hot at 1.2 V, the latter over the plan's 25 nA and listed on signoff/pending with the net REF leakage of 1.23 pA at ff_hot and 0.4 V.
+The hysteresis is 10.9 mV at tt, 8.5 mV at ss_cold and 12.5 mV at ff_hot, and no mismatch sample falls under 2.5 mV. OUT switches within 4.21 us into 50 fF at the three corners. The comparator draws 21 nA at tt and 27.5 nA at ff_hot at 1.2 V, the latter over the plan's 25 nA and listed on signoff/pending.
 
 ## Slicer study, step 4
 
@@ -123,7 +124,7 @@ The pulses and current benches bring rows 1 and 3 to their schematic items at th
 | Current bench | benches/slicer/current.sp | the supply current at 1.2 V over one cycle of slicing, both bias currents included |
 | Planted fault | tests/faults/no_hysteresis.patch | the comparator's feedback ratio set to 1 |
 
-Every point of the locked row current_10k holds on the schematic at tt, ss_cold and ff_hot, and so does every point of pulse_count and pulse_count_python but the 10 kHz sawtooth at 0.8 V at ss_cold, which loses its cycle once REF sits at its periodic level. All 80 samples of pulse_count_mismatch count every edge at the three levels with both counters. Two cases outside CI, `make pulses-ss-cold` and `make pulses-ff-hot`, run 40 samples at 10 kHz and 0.8 V at ss_cold and ff_hot, and their misses stand on signoff/pending. The slicer draws 37.0 nA to 45.1 nA at 10 kHz. The project's rows at the input range's ends, 0.3 V and 0.9 V, count every edge at the three corners, and REF's window average lies within 0.5 mV of its periodic level at every point of pulse_ref_drift. pulse_count_mismatch does not catch the no_hysteresis fault, which the comparator's hysteresis floor catches instead, and the fault's pending row stays open.
+Every point of the locked row current_10k holds on the schematic at tt, ss_cold and ff_hot, and so does every point of pulse_count and pulse_count_python. All 80 samples of pulse_count_mismatch count every edge at the three levels with both counters. Two cases outside CI, `make pulses-ss-cold` and `make pulses-ff-hot`, run 40 samples at 10 kHz and 0.8 V at ss_cold and ff_hot, and their misses stand on signoff/pending. The slicer draws 33.5 nA to 45.5 nA at 10 kHz. The project's rows at the input range's ends, 0.3 V and 0.9 V, count every edge at the three corners, and REF's window average lies within 0.5 mV of its periodic level at every point of pulse_ref_drift. pulse_count_mismatch does not catch the no_hysteresis fault, which the comparator's hysteresis floor catches instead, and the fault's pending row stays open. `make pulses-crossings` runs the 1 kHz sine at both levels with the transistors and passives of each corner at -40 C, 27 C and 85 C and at 1.08 V, 1.2 V and 1.32 V, outside CI, and all 54 points count every edge. The project row pulse_count_ff_cold keeps the crossing of ff transistors with -40 C and 1.08 V in CI.
 
 ## The slicer's groups in both row styles
 
@@ -150,7 +151,7 @@ The area step starts from this table. `lassotile rows slicer` prints it from cel
 | cascode_replica | nmos 0.75 x 2.5 | 4 | 11.88 x 3.40 | 40 | 1 | 1 | 5.77 x 6.28 | 36 |
 | loop_pmos | pmos 0.3 x 12 | 6 | 75.20 x 4.16 | 312 | 1 | 1 | 16.27 x 6.75 | 110 |
 | loop_nmos | nmos 0.3 x 20 | 6 | 122.64 x 3.94 | 484 | 1 | 1 | 24.27 x 6.54 | 159 |
-| loop_mirror | pmos 1 x 10 | 6 | 64.35 x 4.36 | 280 | 1 | 1 | 12.77 x 11.01 | 141 |
+| loop_mirror | pmos 1 x 10 | 8 | 85.11 x 4.36 | 371 | 1 | 1 | 12.77 x 14.49 | 185 |
 | loop_return | pmos 1 x 10 | 4 | 43.59 x 3.96 | 173 | 1 | 1 | 12.27 x 7.53 | 92 |
 | diodes | nmos 0.3 x 200 | 8 | 1605.05 x 4.09 | 6565 | 4 | 1 | 61.77 x 27.63 | 1707 |
 | comparator_bias | pmos 0.3 x 10 | 10 | 105.87 x 4.16 | 440 | 1 | 1 | 13.27 x 10.87 | 144 |
@@ -175,9 +176,9 @@ The area step starts from this table. `lassotile rows slicer` prints it from cel
 | comparator_pull_down_top | nmos 0.3 x 0.5 | 4 | 3.88 x 2.94 | 11 | 1 | 1 | 3.77 x 4.48 | 17 |
 | comparator_pull_down_middle | nmos 0.3 x 0.5 | 4 | 3.88 x 2.94 | 11 | 1 | 1 | 3.77 x 4.48 | 17 |
 | comparator_pull_down_bottom | nmos 0.3 x 0.5 | 4 | 4.53 x 2.98 | 14 | 1 | 1 | 3.27 x 4.48 | 15 |
-| all 44 groups | | | | 80474 | | | | 22527 |
+| all 44 groups | | | | 80564 | | | | 22572 |
 
-The groups cover 80,474 um2 in abutted rows and 22,527 um2 in stacks, against 8000 um2 for the whole slicer (row 5) and the plate's 6240 um2 (the plan's section "Budgets"), of which the rows may take 4680 um2. Stacks cut the area by 3.6 times, and the slicer still needs 4.8 times the rows' share. Groups of short fingers, such as the output inverter's 0.5 um devices, are larger as stacks than as abutted rows.
+The groups cover 80,564 um2 in abutted rows and 22,572 um2 in stacks, against 8000 um2 for the whole slicer (row 5) and the plate's 6240 um2 (the plan's section "Budgets"), of which the rows may take 4680 um2. Stacks cut the area by 3.6 times, and the slicer still needs 4.8 times the rows' share. Groups of short fingers, such as the output inverter's 0.5 um devices, are larger as stacks than as abutted rows.
 
 ## Sign-off
 
