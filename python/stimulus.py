@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 AMPLITUDE = 0.036
-MODULATION = 0.742
+MODULATION = 0.505
 SHAPES = {0: "sine", 1: "square", 2: "sawtooth"}
 EDGE = 0.001
 TOP = 1e-6

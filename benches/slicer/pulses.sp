@@ -28,7 +28,7 @@
 .csparam trial_from = {trial_from}
 .csparam trial_end = {trial_from + 1/freq}
 .csparam free_cycle = {(freq > 100) && (freq < 500) ? 1 : 0}
-.csparam long_end = {trial_from + 6.4/freq + 2m}
+.csparam long_end = {trial_from + (5.4 + cycles)/freq + 2m}
 
 * STIMULUS
 * IN is the log-law wave with the noise source in series. IN is held at the wave's cycle mean until

@@ -162,7 +162,7 @@ def hand(level=0.4, shape=0, offset=OFFSET, tails=TAILS):
 
 def test_rectification_shift_against_the_cubic_term():
     # tanh x = x - x^3 / 3 puts REF above IN's cycle mean by -mean(d^3) / (3 s^2), d = IN - mean, s = 2 n UT.
-    # The fifth-order term takes about 8% off it at 0.4 V.
+    # The fifth-order term takes about 2% off it at 0.4 V.
     slope = 1.24
     time = (np.arange(20000) + 0.5) / 20000
     wave = stimulus.waveform(time, 0, 1.0, 0.4)
@@ -170,7 +170,7 @@ def test_rectification_shift_against_the_cubic_term():
     scale = 2 * slope * pulses.thermal_voltage(27.0)
     cubic = -1000 * np.mean(deviation**3) / (3 * scale**2)
     _, shift = pulses.hand_average_mv(0.4, 0, 0.0, (1.0, 1.0), (slope, slope))
-    assert cubic == pytest.approx(0.51, abs=0.01)
+    assert cubic == pytest.approx(0.064, abs=0.002)
     assert shift == pytest.approx(cubic, rel=0.1)
     assert shift < cubic
 

@@ -17,11 +17,12 @@ MILLIVOLT = 1e-3
 # LOG LAW
 def test_peaks():
     high, low = stimulus.peaks()
-    assert high == pytest.approx(20.0 * MILLIVOLT, abs=0.05 * MILLIVOLT)
-    assert low == pytest.approx(-48.8 * MILLIVOLT, abs=0.05 * MILLIVOLT)
+    assert high == pytest.approx(14.7 * MILLIVOLT, abs=0.05 * MILLIVOLT)
+    assert low == pytest.approx(-25.3 * MILLIVOLT, abs=0.05 * MILLIVOLT)
+    assert high - low == pytest.approx(40.0 * MILLIVOLT, abs=0.05 * MILLIVOLT)
 
 
-@pytest.mark.parametrize("shape, hand, closed", [(0, -6.5, -6.483), (1, -14.4, -14.396), (2, -4.1, -4.066)])
+@pytest.mark.parametrize("shape, hand, closed", [(0, -2.6, -2.552), (1, -5.3, -5.299), (2, -1.7, -1.664)])
 def test_cycle_mean(shape, hand, closed):
     mean = stimulus.cycle_mean(shape)
     assert mean == pytest.approx(hand * MILLIVOLT, abs=0.05 * MILLIVOLT)
@@ -50,19 +51,19 @@ def test_phase_flips_square():
 
 
 # FIRST-ORDER LOW-PASS
-@pytest.mark.parametrize("shape, difference", [(0, 25.5), (1, 52.0), (2, 14.0)])
+@pytest.mark.parametrize("shape, difference", [(0, 16.5), (1, 30.3), (2, 9.9)])
 def test_largest_difference(shape, difference):
     assert stimulus.largest_difference(shape, 200, 2.2e-3) == pytest.approx(difference * MILLIVOLT, abs=0.2 * MILLIVOLT)
 
 
 def test_floor_on_time_constant():
-    # At 200 Hz the sawtooth gives the least IN - REF, and it reaches the comparator's 14 mV at 2.2 ms.
+    # At 200 Hz the sawtooth gives the least IN - REF, 9.9 mV at 2.2 ms.
     differences = [stimulus.largest_difference(shape, 200, 2.2e-3) for shape in (0, 1, 2)]
     assert min(differences) == differences[2]
-    assert differences[2] == pytest.approx(14.0 * MILLIVOLT, abs=0.2 * MILLIVOLT)
+    assert differences[2] == pytest.approx(9.9 * MILLIVOLT, abs=0.2 * MILLIVOLT)
 
-    # A shorter tau lets REF follow the ramp more closely and leaves too little difference.
-    assert stimulus.largest_difference(2, 200, 2.0e-3) < 13.5 * MILLIVOLT
+    # A shorter tau lets REF follow the ramp more closely and leaves less difference.
+    assert stimulus.largest_difference(2, 200, 2.0e-3) < 9.5 * MILLIVOLT
 
 
 def test_steady_state_repeats():
@@ -116,7 +117,7 @@ def test_include_is_current():
 
 def test_check_finds_a_stale_include(tmp_path, capsys):
     stale = tmp_path / "stimulus.inc"
-    stale.write_text(stimulus.include_text().replace("0.742", "0.75"), encoding="utf-8")
+    stale.write_text(stimulus.include_text().replace("0.505", "0.51"), encoding="utf-8")
     assert stimulus.main(["--check", str(stale)]) == 1
     assert "differs" in capsys.readouterr().err
 
