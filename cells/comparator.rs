@@ -33,15 +33,17 @@ pub fn add(block: &mut Block) {
         "VSS",
         MirrorBranch,
         &[('A', ["CBIAS", "CBIAS", "VSS"]), ('B', ["CNTAILR", "CBIAS", "VSS"])],
-        &["DABBAD"],
+        &["DABBBBAD"],
     ));
+    // The nmos tail carries twice the pmos tail's current. At the top of IN's range, where the pmos
+    // pair runs out of headroom, the latch then keeps two thirds of its mid-range drive.
     block.group(group(
         "comparator_nmos_bias",
         Mos::nmos(0.3, 200.0),
         "VSS",
         MirrorBranch,
         &[('A', ["CNTAIL", "CBIAS", "VSS"]), ('B', ["GAIN", "CBIAS", "VSS"])],
-        &["DABBAD"],
+        &["DAABBAAD"],
     ));
 
     // INPUT PAIRS
@@ -78,12 +80,14 @@ pub fn add(block: &mut Block) {
     block.group(high("comparator_high_replica", &[('A', ["HR", "HR", "VDD"])], "DAAD"));
 
     // SUMS INTO THE LATCH, TWICE THEIR CURRENT
-    let low = |name: &str, devices: &[(char, [&str; 3])]| group(name, Mos::nmos(0.3, 100.0), "VSS", MirrorBranch, devices, &["DABBBBAD"]);
+    // LIN and LREF carry the most gate area on the signal path, and their time constant sets most
+    // of the delay at 10 kHz, so these devices are 50 um long.
+    let low = |name: &str, devices: &[(char, [&str; 3])]| group(name, Mos::nmos(0.3, 50.0), "VSS", MirrorBranch, devices, &["DABBBBAD"]);
     block.group(low("comparator_low_in", &[('A', ["LIN", "LIN", "VSS"]), ('B', ["MINUS", "LIN", "VSS"])]));
     block.group(low("comparator_low_ref", &[('A', ["LREF", "LREF", "VSS"]), ('B', ["PLUS", "LREF", "VSS"])]));
 
-    // The partner's diode carries half of LREF's current, so it is twice as long to sit at LREF's voltage.
-    block.group(group("comparator_low_replica", Mos::nmos(0.3, 200.0), "VSS", MirrorBranch, &[('A', ["LR", "LR", "VSS"])], &["DAAD"]));
+    // The partner's diode carries a third of LREF's current, so it is three times as long to sit at LREF's voltage.
+    block.group(group("comparator_low_replica", Mos::nmos(0.3, 150.0), "VSS", MirrorBranch, &[('A', ["LR", "LR", "VSS"])], &["DAAD"]));
 
     // RATIOED LATCH
     // The feedback devices are shorter than the diodes by the ratio alpha = 1.2 of the thesis's

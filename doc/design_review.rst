@@ -31,7 +31,7 @@ Commands named below run from the project's root. ``lassotile size slicer`` prin
      - high
      - Every gate on REF is listed with its area and its bias at ff_hot, and the sum stays within 1.0 pA.
      - The devices bench measures gate current per um2 at the biases of REF's gates. The sizing code sums REF's list against 1.0 pA. REF - IN at ff_hot against the sum over gm_eff by hand.
-     - Run and passing. The sizing code still gives 3.75 pA on REF in the plan's starting point (section "Sizing of the starting point"). In the slicer every gate and diffusion on REF has a partner on the replica node R, which follows IN. python/filter_study.py leakage lists both nodes at ff_hot, with the comparator's two REF gates and their partners on R, and what reaches REF, the signed sum on REF minus that on R, is -0.55 pA at 0.4 V and -0.70 pA at 0.8 V. Over gm_eff that is -0.27 mV and -0.35 mV by hand, against -0.37 mV and -0.42 mV of REF - IN (doc/filter_study.rst, section "REF leakage").
+     - Run and passing. The sizing code still gives 3.75 pA on REF in the plan's starting point (section "Sizing of the starting point"). In the slicer every gate and diffusion on REF has a partner on the replica node R, which follows IN. python/filter_study.py leakage lists both nodes at ff_hot, with the comparator's two REF gates and their partners on R, and what reaches REF, the signed sum on REF minus that on R, is -0.49 pA at 0.4 V and -0.62 pA at 0.8 V. Over gm_eff that is -0.24 mV and -0.31 mV by hand, against -0.33 mV and -0.38 mV of REF - IN (doc/filter_study.rst, section "REF leakage").
    * - R3
      - Any bench at ff_hot. A mirror near its own Vgs = 0 current loses its ratio, and a pmos mirror of W/L near 1 pulls REF to VDD.
      - high
@@ -91,7 +91,7 @@ Commands named below run from the project's root. ``lassotile size slicer`` prin
      - high
      - No device has both gate and drain on REF. The candidates are symmetric OTAs.
      - The headroom table, and settle at ss_cold from 0.8 V to 0.9 V on the schematic.
-     - Run and passing. No device of the built filter has gate and drain on REF, and settle from 0.8 V to 0.9 V at ss_cold holds at 40.1 ms.
+     - Run and passing. No device of the built filter has gate and drain on REF, and settle from 0.8 V to 0.9 V at ss_cold holds at 40.2 ms.
    * - R13
      - offset_dc at tt. Long nmos load stacks draw more gate current than the picoampere node carries.
      - high
@@ -161,7 +161,7 @@ Two more results bear on step 2.
 Filter of study step 2
 ~~~~~~~~~~~~~~~~~~~~~~
 
-We chose the candidate with complementary input pairs and a replica that follows IN, among three that were simulated at tt, ss_cold and ff_hot. Its sink on REF and a replica share gate and source, matched cascodes hold their drains at one voltage, and a loop with its own complementary pair holds the replica node at IN, so that the leakage of REF's devices is cancelled by identical devices on the replica node. It settles within 40.4 ms at every point of the settle row, holds REF - IN within 0.52 mV at the three corners, and keeps the net leakage on REF within 1.0 pA. At 0.6 V and tt its offset over the 39 of 40 samples that converge has a mean of -0.22 mV and a sigma of 2.08 mV, twice the plan's share for the filter. It draws 16.4 nA at tt with IBF and has 4638 um2 of gate area. doc/filter_study.rst holds the figures of all three candidates and the reasons for the choice. The tau floor of 2.2 ms from R22 holds with a least tau of 3.58 ms at ff_hot.
+We chose the candidate with complementary input pairs and a replica that follows IN, among three that were simulated at tt, ss_cold and ff_hot. Its sink on REF and a replica share gate and source, matched cascodes hold their drains at one voltage, and a loop with its own complementary pair holds the replica node at IN, so that the leakage of REF's devices is cancelled by identical devices on the replica node. It settles within 40.2 ms at every point of the settle row, holds REF - IN within 0.47 mV at the three corners, and keeps the net leakage on REF within 1.0 pA. At 0.6 V and tt its offset over the 39 of 40 samples that converge has a mean of -0.22 mV and a sigma of 2.08 mV, twice the plan's share for the filter. It draws 16.4 nA at tt with IBF and has 4638 um2 of gate area. doc/filter_study.rst holds the figures of all three candidates and the reasons for the choice. The tau floor of 2.2 ms from R22 holds with a least tau of 3.58 ms at ff_hot.
 
 Comparator of study step 3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -226,10 +226,10 @@ C1. The pulse count closes before REF reaches its level
 **Check.**
 
 - One cycle of wait and ten counted cycles end at 1.1 ms. The plan does not fix the count, and ten is the case's figure. That is 0.16 tau at ff_hot to 0.20 tau at ss_cold, so REF covers 15 % to 18 % of its way to its own level (hand). A level 30 mV above the mean shows as 4.4 mV to 5.3 mV, and the count passes.
-- The sine's positive peak lies 26.5 mV above its cycle mean, the sawtooth's 24.1 mV and the square's 34.4 mV (script). With the plan's 6 mV offset and half of 4 mV hysteresis, the sine's pulses stop once REF sits more than 18.5 mV above the mean (hand).
-- At 1 kHz the count ends at 11 ms, which is 1.6 to 2.0 tau, and REF covers 79 % to 86 % of its way (hand). A 30 mV shift is then seen. Only a shift between the margin and about 1.3 times it, 18.5 mV to 23.5 mV for the sine, passes. The 1 kHz part of the case is therefore much weaker than the 10 kHz part. At 200 Hz the count ends after about 8 tau or more and sees any shift.
+- With the 20 mV-peak wave that the pulses bench drives, the sine's positive peak lies 17.3 mV above its cycle mean, the sawtooth's 16.4 mV and the square's 20.0 mV (python/stimulus.py). With the plan's 6 mV offset and half of 4 mV hysteresis, the sine's pulses stop once REF sits more than 9.3 mV above the mean (hand).
+- At 1 kHz the count ends at 11 ms, which is 1.6 to 2.0 tau, and REF covers 79 % to 86 % of its way (hand). A 30 mV shift is then seen. Only a shift between the margin and about 1.3 times it, 9.3 mV to 11.8 mV for the sine, passes. The 1 kHz part of the case is therefore much weaker than the 10 kHz part. At 200 Hz the count ends after about 8 tau or more and sees any shift.
 - The ideal tanh law of a subthreshold OTA moves REF's level very little. For the sine REF balances 0.4 mV above the mean at tt, 0.6 mV at ss_cold and 0.3 mV at ff_hot, and for the sawtooth 0.2 mV to 0.4 mV (script). The square balances exactly at its mean, since a two-level wave does so under any odd law. A large shift needs a slow internal node.
-- The case's example is right as arithmetic. 50 fF at 2 pi x 10 kHz x 35 mV takes 110 pA, more than a 100 pA tail (hand). It describes the probe followers, though, not the plan's candidates, whose pair runs at nanoamperes, where 110 pA is a few percent of the tail. The nodes to watch in the candidates are the nanoampere diodes, the picoampere copies and the loop that holds the sink's replica at REF's voltage. The plan's first review round puts the internal poles above 0.5 kHz, far below 10 kHz, so the 69 mV peak-to-peak input drives these nodes in large signal. How far REF moves is unknown until the filter is simulated.
+- The case's example is right as arithmetic. 50 fF at 2 pi x 10 kHz x 35 mV takes 110 pA, more than a 100 pA tail (hand). It describes the probe followers, though, not the plan's candidates, whose pair runs at nanoamperes, where 110 pA is a few percent of the tail. The nodes to watch in the candidates are the nanoampere diodes, the picoampere copies and the loop that holds the sink's replica at REF's voltage. The plan's first review round puts the internal poles above 0.5 kHz, far below 10 kHz, so the 40 mV peak-to-peak input drives these nodes in large signal. How far REF moves is unknown until the filter is simulated.
 - A filter with no output current passes every pulse row at every frequency, since REF starts at the mean and stays there. Only the settle bench, with the rule of C3, is certain to see such a filter.
 
 **Rule.** The pulses bench opens its counting window only after REF's cycle average has settled to within 1 mV of its periodic level, the level at which REF's net drift over one cycle is zero. The bench finds that level by a short search started from the computed mean, or else waits five time constants of the corner before counting. It prints the periodic level minus the computed mean, so that a shift shows even where the count passes.
@@ -245,7 +245,7 @@ C2. The input pairs are sized for a narrower range than IN's port
 
 **Check.**
 
-- With the log-law excursion of +20 mV and -48.8 mV, the port's levels take IN from 0.251 V to 0.920 V (hand). The settle row alone already reaches 0.3 V. The plan's lower end of 0.35 V misses both, although its own sentence names the 100 mV steps.
+- With the excursion of +14.7 mV and -25.3 mV of the 20 mV-peak wave that the pulses bench drives, the port's levels take IN from 0.275 V to 0.915 V (hand). The settle row alone already reaches 0.3 V. The plan's lower end of 0.35 V misses both, although its own sentence names the 100 mV steps.
 - The 4-bit flash covers 0.2 V to 1.0 V in 50 mV steps, so its taps lie at 0.25 V to 0.95 V (hand).
 - A pmos pair has a floor as well as a ceiling. Its drains sit on the nmos load, whose Vgs at ff_hot is n UT ln 5 = 70 mV at the five-times rule, and n UT ln 25 = 139 mV at the twenty-five-times rule that the plan asks of mirrors that move the trip point (hand). With 4 UT = 123 mV across the pair device, its source must stay above 193 mV. Vsg may then fall to -157 mV at IN = 0.35 V but only to -57 mV at 0.25 V. With a 25x load the limits are -88 mV and +12 mV (hand). The case's figures hold.
 - The ceiling at ss_cold is Vsg <= 1.08 - 0.92 - 0.080 = 80 mV (hand).
@@ -258,7 +258,7 @@ C2. The input pairs are sized for a narrower range than IN's port
 - The headroom table covers IN from 0.25 V to 0.92 V for the slicer, and to 0.95 V for the flash taps, at ss_cold, at ff_hot and at ff 85 C with 1.08 V.
 - It states both sides of each pair. A pmos pair keeps IN + Vsg + 4 UT <= VDD where Vsg is largest and IN + Vsg >= Vload + 4 UT where Vsg is smallest. An nmos pair keeps IN - Vgs >= 4 UT where Vgs is largest and IN - Vgs + 4 UT <= VDD - Vload where Vgs is smallest. Vload is the load's gate voltage under the mirror rule that applies to it.
 - The comparator's topology is chosen from that table before the comparator is sized, and so is the filter's pair. A complementary pair or a level shift may be needed.
-- Project tests run the pulses bench at DC levels 0.3 V and 0.9 V at all three corners. The square wave is among their shapes, since it holds IN at 0.251 V and 0.920 V for half of each cycle. Their time goes into the CI time table.
+- Project tests run the pulses bench at DC levels 0.3 V and 0.9 V at all three corners. The square wave is among their shapes, since it holds IN at 0.275 V and 0.915 V for half of each cycle. Their time goes into the CI time table.
 
 **State.** Run for the filter. python/filter_study.py headroom sweeps IN from 0.25 V to 0.92 V at ss_cold and at ff 85 C with 1.08 V. The filter's complementary pairs keep 4 UT on every input device, and on at least one tail at every level (doc/filter_study.rst). python/comparator_study.py headroom does the same for the comparator, whose complementary pairs keep 4 UT on every input device over the span, with one full pair at every level. A pmos pair alone stops at 0.62 V at ss_cold and an nmos pair alone starts at 0.31 V (doc/comparator_study.rst, section "Input range"). The pulse rows at 0.3 V and 0.9 V, pulse_count_range_200 and pulse_count_range_10k, count every edge at all 24 of their points at three corners (doc/slicer_study.rst). The flash release checks its own taps.
 
@@ -370,7 +370,7 @@ The plan's sixth review round adds R35 to R49. The first repair of the pulses be
 - R39, REF's drift rule did not scale with frequency. Run and passing. The bench holds REF through a conductance of 1 mS at its operating point for one cycle, 2 ms after the release once the replica loop has settled, and takes REF's periodic level as the level at which the current into that source would average zero. The slope comes from two operating points with REF forced 1 mV either side, and a second settled cycle gives a secant where the estimate lies more than 1 mV away. REF is released at that level. The project row pulse_ref_distance holds REF's window average within 0.5 mV of the level at every point of pulse_ref_drift, and pulse_ref_drift stays as it was. At 10 kHz and tt the 0.4 V sine from phases 0, 0.5 and 0.75 gives window averages within 0.138 mV of each other (doc/slicer_study.rst, section "REF's periodic level").
 - R40, the Python count was never held on the noisy samples. Run and passing. The project row pulse_count_python_mismatch holds miscount_py over the 80 samples of pulse_count_mismatch, from the same runs, and all 80 count every edge.
 - R41, the counter tests could not fail on a wrong window or narrow limit. Run and passing. late.sp puts a glitch before a window that opens at 2.0 ms, long_narrow.sp and long_wide.sp put 200 us and 300 us pulses on a 5 ms period. python/tests/test_pulses.py runs all twelve case decks through both counters, which agree on every deck.
-- R42, the hand check compared REF with itself. Run and passing. The hand figure solves the two input pairs' tanh laws over one cycle of the wave, with n from the process facts and the tails and the DC offset from an operating point with IN at the level. A free run of 10 cycles with nothing held, 10.6 tau at tt, is the second simulation. At the 200 Hz sine at 0.4 V at tt the bench's periodic level is 393.671 mV, the hand figure 393.778 mV and the free run 393.582 mV, within the tolerance of 0.238 mV, half the rectification shift. ``make test`` runs the check after the sign-off run, and it fails on a missing or garbled figure (doc/slicer_study.rst, section "REF's periodic level").
+- R42, the hand check compared REF with itself. Run and passing. The hand figure solves the two input pairs' tanh laws over one cycle of the wave, with n from the process facts and the tails and the DC offset from an operating point with IN at the level. A free run of 10 cycles with nothing held, 10.6 tau at tt, is the second simulation. At the 200 Hz sine at 0.4 V at tt the bench's periodic level is 397.313 mV, the hand figure 397.327 mV and the free run 397.295 mV, within the tolerance of 0.1 mV, the floor that applies where half the rectification shift is smaller. ``make test`` runs the check after the sign-off run, and it fails on a missing or garbled figure (doc/slicer_study.rst, section "REF's periodic level").
 - R43, pulses under mismatch at ss_cold lose whole cycles. Run and failing, listed. ``make pulses-ss-cold`` runs the 10 kHz sine at 0.8 V at ss_cold over CI's 40 seeds outside CI. 7 of the 40 samples lose the counted cycle, miscount 6 from both counters, as the review found. The case stands on signoff/pending until the filter's rebuild and the comparator's fit.
 - R47, the distance rule at 10 kHz asked for more than the bench resolved. Run and passing. No figure takes tau_ms, which the bench no longer prints. At the review's point, the 10 kHz square at 0.9 V at ss_cold, the distance moved by 0.0004 mV, from +0.0432 mV to +0.0436 mV, with reltol, chgtol and trtol ten times tighter, within the 0.1 mV that the review asks. abstol stayed at 10 fA, because 1 fA stopped the run 28 ns in. REF's level itself moved by 0.32 mV there, from 892.366 mV to 892.047 mV, and trtol 7 moved the levels of the 10 kHz square and sawtooth by up to 0.54 mV, so the bench keeps trtol 1 (doc/slicer_study.rst, section "Numerics").
 - R49, OUT's switching time was held on the nominal sample only. Run and failing, listed. ``make pulses-ff-hot`` runs the 10 kHz sawtooth at 0.8 V at ff_hot over CI's 40 seeds outside CI. t_switch_us reaches 5.03 us there, and 5.14 us over 40 samples from seed 6363, the review's draw (``signoff sim`` with ``--seed 6363``). The same run found a miss that the review's draw did not have. Sample 30 of CI's seeds never brings OUT above 0.6 V and makes a runt at each fall of the wave, miscount 5. Both cases stand on signoff/pending until the comparator's fit.
@@ -379,3 +379,4 @@ Findings of our own runs
 ------------------------
 
 - F1, at ff, -40 C and 1.08 V the replica loop lost R, and OUT never rose at 0.8 V. Run and passing. The loop mirror's copy into G is twice its diode, and row pulse_count_ff_cold holds the point.
+- F2, at 10 kHz with a 20 mV-peak wave the latch turned too late in slicers with some offset. Run and failing in one sample at ss_cold. Shorter low mirrors, a 4 nA nmos tail and pulse_count_mismatch_10k.

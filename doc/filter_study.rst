@@ -66,7 +66,7 @@ In normal operation the two input pairs compare IN with REF. The pmos pair's bra
 - CR keeps the loop stable. Without it, a transient with a 5 mV step at tt and 0.6 V left G swinging 114 mV and REF 8.8 mV peak to peak from 20 ms to 30 ms after the step, and with it G and REF stayed within 0.02 mV and 0.09 mV. With CR the same step at ss_cold and ff_hot left G within 0.03 mV and REF within 0.14 mV, and showed no oscillation. These runs use the deck of FS tau with peak-to-peak measures of G and REF added, and the run without CR takes CR out of a copy of the netlist.
 - No device has both its gate and its drain on REF.
 
-``lassotile build slicer`` reports 169 devices with dummies, 7015 um2 of gate area with dummies, and 6005 um2 of capacitor for the filter and the comparator together. The filter's part, summed over its devices in build/spice/slicer.spice, is 91 devices with dummies and 4638 um2 of gate area. The bench draws 2 nA from IBF.
+``lassotile build slicer`` reports 169 devices with dummies, 7075 um2 of gate area with dummies, and 6005 um2 of capacitor for the filter and the comparator together. The filter's part, summed over its devices in build/spice/slicer.spice, is 91 devices with dummies and 4638 um2 of gate area. The bench draws 2 nA from IBF.
 
 Figures at three corners
 ------------------------
@@ -85,29 +85,29 @@ Figures at three corners
      - 3.63, 3.60, 3.58
      - FS tau --level 0.3, 0.6, 0.9
    * - REF - IN at 0.3, 0.4, 0.8 and 0.9 V (mV)
-     - -0.24, -0.21, -0.12, -0.10
-     - -0.30, -0.30, 0.02, failed
-     - -0.36, -0.37, -0.42, -0.49
+     - -0.21, -0.18, -0.07, -0.02
+     - -0.29, -0.28, 0.11, 0.13
+     - -0.33, -0.33, -0.38, -0.44
      - FS dc --levels 0.3,0.4,0.8,0.9
    * - REF - IN over 68 levels from 0.25 V to 0.92 V (mV)
-     - -0.25 to -0.06
-     - -0.32 to 0.06 at 65 levels, 3 failed
-     - -0.51 to -0.36
+     - -0.23 to 0.02
+     - -0.30 to 0.16 at 66 levels, 2 failed
+     - -0.46 to -0.32
      - FS dc with those levels
    * - supply current of the slicer at 0.4 V, IBF and IBC included (nA)
-     - 33.6
-     - 32.5
-     - 40.1
+     - 41.1
+     - 39.5
+     - 48.4
      - FS dc
    * - t_settle, 0.4 V up and down, 0.8 V up and down (ms)
-     - 16.8, 16.8, 18.5, 16.7
-     - 20.4, 20.2, 40.4, 28.9
-     - 12.7, 12.7, 12.6, 12.6
-     - signoff sim signoff/slicer.toml settle --schematic
+     - 16.8, 16.8, 18.4, 16.6
+     - 20.4, 20.2, 40.2, 28.9
+     - 12.6, 12.6, 12.4, 12.4
+     - signoff run signoff/slicer.toml
    * - net leakage into REF at 0.4 and 0.8 V (pA)
-     - -0.04, -0.01
+     - 0.02, 0.07
      - not run
-     - -0.55, -0.70
+     - -0.49, -0.62
      - FS leakage, with and without --net r
 
 Of the 40 mismatch samples at tt and 0.6 V, 39 converge. The sample with seed 6 finds its operating point only through the transient fallback, and FS counts it failed. The 39 give a mean REF - IN of -0.22 mV and a sigma of 2.08 mV, so abs(mean) + 3 sigma is 6.46 mV (FS mismatch --samples 40 --seed 1 --level 0.6).
@@ -117,7 +117,7 @@ tau stays inside the window of 2.2 ms to 14 ms wherever FS tau converges. Its le
 - ss, -40 C with bcs passives is tau at ss_cold times 0.9 over 1.1, 4.39 ms and 4.48 ms at 0.6 V and 0.3 V. It has no value at 0.9 V.
 - ff, 85 C with wcs passives is tau at ff_hot times 1.1 over 0.9, from 4.37 ms to 4.44 ms.
 
-The settle bench takes its final value from an operating point at the stepped IN and fails when REF ends more than 5 mV from it. Its worst case is 40.4 ms, from 0.8 V to 0.9 V at ss_cold, within the limit of 50 ms. By hand, the tanh law gives 3.36 tau to come within 5 mV of a 100 mV step at 27 C. With tau of 4.7 ms at tt that is 15.8 ms, and the bench gives 16.8 ms from 0.4 V to 0.5 V. python/tests/test_settle.py feeds the same measure a trace that moves 8 mV in 60 ms toward a final value 100 mV away, and the measure fails it.
+The settle bench takes its final value from an operating point at the stepped IN and fails when REF ends more than 5 mV from it. Its worst case is 40.2 ms, from 0.8 V to 0.9 V at ss_cold, within the limit of 50 ms. By hand, the tanh law gives 3.36 tau to come within 5 mV of a 100 mV step at 27 C. With tau of 4.7 ms at tt that is 15.8 ms, and the bench gives 16.8 ms from 0.4 V to 0.5 V. python/tests/test_settle.py feeds the same measure a trace that moves 8 mV in 60 ms toward a final value 100 mV away, and the measure fails it.
 
 FS settle runs the bench's own control script and measure on any filter file, so it can measure the rivals too. On the slicer it agrees with signoff within 0.01 ms at nine of the twelve points. At tt from 0.8 V down, at ss_cold from 0.8 V up and at ff_hot from 0.4 V down, ngspice stops with a time step too small and FS settle gives no value. Its deck takes the bench's parameters and control script, but not the bench's 1 kohm in series with IN or its options for gear integration.
 
@@ -163,28 +163,28 @@ At ff_hot with IN at 0.4 V the terminals on REF and their partners on R are thes
      - -0.04, -0.29
    * - comparator pmos pair gate, drain at 0.07 V
      - 14.4
-     - 0.38
-     - comparator pmos partner gate, drain at 0.07 V
-     - 0.41
-   * - comparator nmos pair gate, drain at 1.21 V
+     - 0.36
+     - comparator pmos partner gate, drain at 0.06 V
+     - 0.39
+   * - comparator nmos pair gate, drain at 1.18 V
      - 24.0
-     - 0.42
-     - comparator nmos partner gate, drain at 1.20 V
-     - 0.40
+     - -0.62
+     - comparator nmos partner gate, drain at 1.18 V
+     - -0.73
    * - sum of magnitudes on REF
      -
-     - 15.29
+     - 15.47
      - sum of magnitudes on R
-     - 15.79
+     - 16.11
    * - signed sum
      -
-     - 14.58
+     - 13.51
      - signed sum
-     - 15.13
+     - 14.00
 
-R is the only other picoampere node of the signal path. X and R2 are the sources of the cascodes, and G is held by its diode. The replica sinks all that reaches R, leakage included, and the sink copies it from REF. What moves REF is therefore the signed sum on REF minus the signed sum on R. It is -0.55 pA at 0.4 V and -0.70 pA at 0.8 V at ff_hot, and -0.04 pA and -0.01 pA at tt, all within the budget of 1.0 pA. The sum of magnitudes on REF alone is 15.3 pA at ff_hot. It would break the budget if R did not follow REF, which is the fault of the rival with a fixed R below.
+R is the only other picoampere node of the signal path. X and R2 are the sources of the cascodes, and G is held by its diode. The replica sinks all that reaches R, leakage included, and the sink copies it from REF. What moves REF is therefore the signed sum on REF minus the signed sum on R. It is -0.49 pA at 0.4 V and -0.62 pA at 0.8 V at ff_hot, and 0.02 pA and 0.07 pA at tt, all within the budget of 1.0 pA. The sum of magnitudes on REF alone is 15.3 pA at ff_hot. It would break the budget if R did not follow REF, which is the fault of the rival with a fixed R below.
 
-By hand, gm_eff at ff_hot is 7.2 pF over 3.60 ms, 2.00 nS. The net -0.55 pA moves REF by -0.27 mV at 0.4 V, and -0.70 pA by -0.35 mV at 0.8 V. FS dc gives -0.37 mV and -0.42 mV. The signs agree, and the rest is the OTA's own systematic offset, which reads -0.21 mV and -0.12 mV at tt at the same levels, where the net leakage is near zero.
+By hand, gm_eff at ff_hot is 7.2 pF over 3.60 ms, 2.00 nS. The net -0.49 pA moves REF by -0.24 mV at 0.4 V, and -0.62 pA by -0.31 mV at 0.8 V. FS dc gives -0.33 mV and -0.38 mV. The signs agree, and the rest is the OTA's own systematic offset, which reads -0.18 mV and -0.07 mV at tt at the same levels, where the net leakage is near zero.
 
 The cancellation rests on partners that leak alike. The kit's mismatch models vary thresholds and not junction or tunnelling currents, so no sample here tests it. A 10% difference between partners would leave about 1.5 pA at ff_hot.
 
@@ -268,11 +268,11 @@ We compared three candidates. The plan's first candidate is the pmos pair with a
    * - t_settle, worst of 12 points (ms)
      - 26.6, with ss_cold from 0.8 V up aborted and no value at ff_hot
      - 46.7
-     - 40.4 from signoff, where FS settle gives no value at three points
+     - 40.2 from signoff, where FS settle gives no value at three points
    * - supply current at tt and 0.4 V (nA)
      - 15.6
      - 16.0
-     - 33.6 with the comparator
+     - 41.1 with the comparator
    * - gate area with dummies (um2)
      - 2740
      - 4211
@@ -280,13 +280,13 @@ We compared three candidates. The plan's first candidate is the pmos pair with a
    * - net leakage into REF at ff_hot, 0.4 and 0.8 V (pA)
      - -15.9, with REF near VSS
      - 0.58, -11.1
-     - -0.55, -0.70
+     - -0.49, -0.62
 
 Each rival's figures come from python/filter_study.py on its file with the subcommands dc, tau --level 0.6, mismatch, settle and leakage, as for the slicer, whose settling figure comes from signoff. The gate areas are sums of W L over the netlists.
 
 - pmos_pair fails at ff_hot, where its sink at 40 pA passes more than the divided copies with G at 0 V and REF falls to about 0.07 V. It also fails at the top of IN's range at ss_cold, where its pmos pair loses its tail.
 - fixed_replica works at every corner, but its REF - IN moves by 7 mV to 16 mV over IN's range. R sits at a fixed VR while REF follows IN, so the partners' junction and overlap currents differ and leave 11 pA on REF at 0.8 V at ff_hot. Its settling reaches 46.7 ms at ss_cold, close to the limit of 50 ms.
-- tracking_replica holds REF - IN within 0.52 mV at tt, ss_cold and ff_hot at every level where FS dc converges, 201 of 204, and keeps the net leakage within 1.0 pA. It costs the loop's second pair, two mirrors and about 430 um2 of gate area.
+- tracking_replica holds REF - IN within 0.47 mV at tt, ss_cold and ff_hot at every level where FS dc converges, 202 of 204, and keeps the net leakage within 1.0 pA. It costs the loop's second pair, two mirrors and about 430 um2 of gate area.
 
 Sizing of the candidates
 ------------------------
@@ -330,15 +330,15 @@ Known limits
 - The input pairs are small, 7.2 um2 and 12 um2 a device, and the filter's offset sigma of 2.08 mV is twice the plan's share of 1.0 mV. Larger pairs add gate leakage on REF and IN, and sizes near these ones moved the convergence failures above. The offset rows come with the comparator, and the pairs will be sized for them then.
 - tau at tt is 4.64 ms at 0.6 V, 29% under the plan's 6.5 ms. A smaller IBF would lengthen tau at every corner, and tau at ss_cold with IN at 0.9 V, where only the nmos pair works, is not measured now.
 - The gate area is 4638 um2 against the plan's 1700 um2 for devices and rings beside the MIM. Most of it is long devices of 0.3 um fingers and their dummies, and the layout step must find room for it under the capacitors or shrink it.
-- The plan gives 15 nA to the filter and its bias. FS dc gives 33.6 nA at tt for the slicer with IBF and IBC, filter and comparator together, and does not measure the filter's part alone.
+- The plan gives 15 nA to the filter and its bias. FS dc gives 41.1 nA at tt for the slicer with IBF and IBC, filter and comparator together, and does not measure the filter's part alone.
 
 Choice
 ------
 
 We choose tracking_replica and keep it as the slicer cell.
 
-- It is the only candidate whose REF - IN stays within 0.52 mV at tt, ss_cold and ff_hot at every level from 0.25 V to 0.92 V where FS dc converges.
+- It is the only candidate whose REF - IN stays within 0.47 mV at tt, ss_cold and ff_hot at every level from 0.25 V to 0.92 V where FS dc converges.
 - It is the only one whose net leakage on REF stays within 1.0 pA at ff_hot at both levels.
-- It settles within 40.4 ms at every point of the settle row.
+- It settles within 40.2 ms at every point of the settle row.
 - Its operating points converge on the grid above except at ten points at ss_cold, listed in section "Convergence".
 - Its costs are the second loop pair, the area and the small input pairs.

@@ -196,7 +196,7 @@ def test_hand_average_adds_the_offset_and_weights_the_pairs():
 
 def test_hand_check_either_side_of_its_tolerance(tmp_path):
     average, shift = hand()
-    tolerance = pulses.HAND_FRACTION * shift
+    tolerance = pulses.hand_tolerance(shift)
     for difference in (0.99, -0.99):
         pulses.hand_check(*write_logs(tmp_path, average + difference * tolerance), 0.4, 0, SLOPES)
     for difference in (1.01, -1.01):
@@ -210,7 +210,7 @@ def test_hand_check_either_side_of_its_tolerance(tmp_path):
 )
 def test_hand_check_of_the_free_run_and_the_periodic_level_either_side(tmp_path, figure, message):
     average, shift = hand()
-    tolerance = pulses.HAND_FRACTION * shift
+    tolerance = pulses.hand_tolerance(shift)
     for difference in (0.99, -0.99):
         pulses.hand_check(*write_logs(tmp_path, average, **{figure: average + difference * tolerance}), 0.4, 0, SLOPES)
     for difference in (1.01, -1.01):
@@ -220,12 +220,24 @@ def test_hand_check_of_the_free_run_and_the_periodic_level_either_side(tmp_path,
 
 def test_hand_check_needs_a_settled_free_run(tmp_path):
     average, shift = hand()
-    bound = pulses.SETTLED_FRACTION * pulses.HAND_FRACTION * shift
+    bound = pulses.SETTLED_FRACTION * pulses.hand_tolerance(shift)
     for change in (0.99 * bound, -0.99 * bound):
         pulses.hand_check(*write_logs(tmp_path, average, change=change), 0.4, 0, SLOPES)
     for change in (1.01 * bound, -1.01 * bound):
         with pytest.raises(pulses.PulsesError, match="not settled"):
             pulses.hand_check(*write_logs(tmp_path, average, change=change), 0.4, 0, SLOPES)
+
+
+@pytest.mark.parametrize("shift, tolerance", [(0.5, 0.25), (-0.5, 0.25), (0.198, 0.1), (0.202, 0.101), (0.063, 0.1), (0.0, 0.1)])
+def test_hand_tolerance_takes_the_greater_of_half_the_shift_and_the_floor(shift, tolerance):
+    assert pulses.hand_tolerance(shift) == pytest.approx(tolerance, abs=1e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at 20 mV peak the rectification shift is under the 0.1 mV floor")
+def test_hand_check_fails_a_filter_without_rectification(tmp_path):
+    average, shift = hand()
+    with pytest.raises(pulses.PulsesError, match="apart"):
+        pulses.hand_check(*write_logs(tmp_path, average - shift), 0.4, 0, SLOPES)
 
 
 def test_hand_check_fails_a_wrong_cycle_mean(tmp_path):

@@ -1225,11 +1225,12 @@ pub const COMPARATOR_LOAD_SHARE: f64 = 0.7e-3;
 /// partners it puts on R.
 ///
 /// We weigh each pair against a comparator of one input pair, where a threshold difference moves
-/// the trip point by n_input / n_device times itself. At mid-range the pmos and nmos paths each
-/// carry half of the signal current. A threshold difference in either input pair, or in a high
-/// mirror, which carries the nmos path alone, therefore moves the trip point by about half as
-/// much. The low mirrors carry the sum of both paths and keep the whole weight. A latch side's
-/// diode-to-feedback mismatch moves one trip point by itself, and so the midpoint by half of it.
+/// the trip point by n_input / n_device times itself. At mid-range the nmos path carries two thirds
+/// of the signal current and the pmos path one third. A threshold difference in an input pair, or
+/// in a high mirror, which carries the nmos path alone, therefore moves the trip point by its
+/// path's share of it. The low mirrors carry the sum of both paths and keep the whole weight. A
+/// latch side's diode-to-feedback mismatch moves one trip point by itself, and so the midpoint by
+/// half of it.
 fn add_comparator(design: &mut Design) -> Vec<Leak> {
     use MosType::{Nmos, Pmos};
 
@@ -1240,8 +1241,8 @@ fn add_comparator(design: &mut Design) -> Vec<Leak> {
     let partner_tail = drawn("comparator_partner_bias_A", Pmos, 0.6, 10.0, 2);
     let limit = drawn("comparator_limit_A", Pmos, 14.4, 10.0, 48);
     let nmos_diode = drawn("comparator_nmos_diode_A", Nmos, 0.6, 400.0, 2);
-    let nmos_partner_tail = drawn("comparator_nmos_diode_B", Nmos, 0.6, 400.0, 2);
-    let nmos_tail = drawn("comparator_nmos_bias_A", Nmos, 0.6, 200.0, 2);
+    let nmos_partner_tail = drawn("comparator_nmos_diode_B", Nmos, 1.2, 400.0, 4);
+    let nmos_tail = drawn("comparator_nmos_bias_A", Nmos, 1.2, 200.0, 4);
     let second_load = drawn("comparator_nmos_bias_B", Nmos, 0.6, 200.0, 2);
     let pmos_in = drawn("comparator_pmos_pair_A", Pmos, 1.2, 12.0, 4);
     let pmos_ref = drawn("comparator_pmos_pair_B", Pmos, 1.2, 12.0, 4);
@@ -1253,10 +1254,10 @@ fn add_comparator(design: &mut Design) -> Vec<Leak> {
     let high_in_copy = drawn("comparator_high_in_B", Pmos, 2.0, 10.0, 2);
     let high_ref_diode = drawn("comparator_high_ref_A", Pmos, 2.0, 10.0, 2);
     let high_ref_copy = drawn("comparator_high_ref_B", Pmos, 2.0, 10.0, 2);
-    let low_in_diode = drawn("comparator_low_in_A", Nmos, 0.6, 100.0, 2);
-    let low_in_copy = drawn("comparator_low_in_B", Nmos, 1.2, 100.0, 4);
-    let low_ref_diode = drawn("comparator_low_ref_A", Nmos, 0.6, 100.0, 2);
-    let low_ref_copy = drawn("comparator_low_ref_B", Nmos, 1.2, 100.0, 4);
+    let low_in_diode = drawn("comparator_low_in_A", Nmos, 0.6, 50.0, 2);
+    let low_in_copy = drawn("comparator_low_in_B", Nmos, 1.2, 50.0, 4);
+    let low_ref_diode = drawn("comparator_low_ref_A", Nmos, 0.6, 50.0, 2);
+    let low_ref_copy = drawn("comparator_low_ref_B", Nmos, 1.2, 50.0, 4);
     let plus = LatchSide { diode: drawn("comparator_latch_A", Pmos, 0.6, 12.0, 2), feedback: drawn("comparator_feedback_A", Pmos, 0.6, 10.0, 2) };
     let minus = LatchSide { diode: drawn("comparator_latch_B", Pmos, 0.6, 12.0, 2), feedback: drawn("comparator_feedback_B", Pmos, 0.6, 10.0, 2) };
 
@@ -1303,7 +1304,8 @@ fn add_comparator(design: &mut Design) -> Vec<Leak> {
     // PAIRS AND THEIR SHARES OF THE PLAN'S SIGMA BUDGET
     let input = COMPARATOR_INPUT_SHARE / 2f64.sqrt();
     let load = COMPARATOR_LOAD_SHARE / 6f64.sqrt();
-    let (one_path, both_paths, one_trip_point) = (0.5, 1.0, 0.5);
+    let nmos_path = nmos_side * ratio(&high_in_diode, &high_in_copy) / sum;
+    let (pmos_path, both_paths, one_trip_point) = (1.0 - nmos_path, 1.0, 0.5);
     let pair = |first: &Device, second: &Device, share, fraction| Pair {
         stage: Stage::Comparator,
         first: first.clone(),
@@ -1313,10 +1315,10 @@ fn add_comparator(design: &mut Design) -> Vec<Leak> {
         fraction,
     };
     design.pairs.extend(named(vec![
-        ("comparator_pmos_input", pair(&pmos_in, &pmos_ref, input, one_path)),
-        ("comparator_nmos_input", pair(&nmos_in, &nmos_ref, input, one_path)),
-        ("comparator_high_in", pair(&high_in_diode, &high_in_copy, load, one_path)),
-        ("comparator_high_ref", pair(&high_ref_diode, &high_ref_copy, load, one_path)),
+        ("comparator_pmos_input", pair(&pmos_in, &pmos_ref, input, pmos_path)),
+        ("comparator_nmos_input", pair(&nmos_in, &nmos_ref, input, nmos_path)),
+        ("comparator_high_in", pair(&high_in_diode, &high_in_copy, load, nmos_path)),
+        ("comparator_high_ref", pair(&high_ref_diode, &high_ref_copy, load, nmos_path)),
         ("comparator_low_in", pair(&low_in_diode, &low_in_copy, load, both_paths)),
         ("comparator_low_ref", pair(&low_ref_diode, &low_ref_copy, load, both_paths)),
         ("comparator_latch_plus", pair(&plus.diode, &plus.feedback, load, one_trip_point)),
@@ -1681,10 +1683,11 @@ mod tests {
             "pair upper_ref (upper_B, divided_A) has a sigma of 0.394 mV, over its 0.35 mV share".to_string(),
             format!("pair sink ({sink}) has a sigma of 1.545 mV, over its 0.35 mV share"),
             "pair standing (standing_A, standing_B) has a sigma of 1.426 mV, over its 0.35 mV share".to_string(),
-            "pair comparator_high_in (comparator_high_in_A, comparator_high_in_B) has a sigma of 0.364 mV, over its 0.29 mV share".to_string(),
-            "pair comparator_high_ref (comparator_high_ref_A, comparator_high_ref_B) has a sigma of 0.364 mV, over its 0.29 mV share".to_string(),
-            "pair comparator_low_in (comparator_low_in_A, comparator_low_in_B) has a sigma of 0.606 mV, over its 0.29 mV share".to_string(),
-            "pair comparator_low_ref (comparator_low_ref_A, comparator_low_ref_B) has a sigma of 0.606 mV, over its 0.29 mV share".to_string(),
+            "pair comparator_nmos_input (comparator_nmos_pair_A, comparator_nmos_pair_B) has a sigma of 0.737 mV, over its 0.57 mV share".to_string(),
+            "pair comparator_high_in (comparator_high_in_A, comparator_high_in_B) has a sigma of 0.485 mV, over its 0.29 mV share".to_string(),
+            "pair comparator_high_ref (comparator_high_ref_A, comparator_high_ref_B) has a sigma of 0.485 mV, over its 0.29 mV share".to_string(),
+            "pair comparator_low_in (comparator_low_in_A, comparator_low_in_B) has a sigma of 0.857 mV, over its 0.29 mV share".to_string(),
+            "pair comparator_low_ref (comparator_low_ref_A, comparator_low_ref_B) has a sigma of 0.857 mV, over its 0.29 mV share".to_string(),
             "pair comparator_latch_plus (comparator_latch_A, comparator_feedback_A) has a sigma of 0.636 mV, over its 0.29 mV share".to_string(),
             "pair comparator_latch_minus (comparator_latch_B, comparator_feedback_B) has a sigma of 0.636 mV, over its 0.29 mV share".to_string(),
         ];

@@ -79,7 +79,7 @@ The slicer starts at schematic level from the facts that set its design.
 | Part | Files | What it does |
 |---|---|---|
 | Devices bench | benches/devices/, doc/process_facts.md | ngspice decks on the kit's models for the Vgs = 0 current, the subthreshold slope, the gate and junction currents and the threshold mismatch, at three corners. `make facts` writes the note and benches/devices/process_facts.toml, which says it is generated |
-| Stimulus | python/stimulus.py, benches/slicer/stimulus.inc | the log-law source v = VDC + a ln(1 + m s(t)) for a sine, square or sawtooth, its cycle mean for REF's .ic, and the ngspice include that it generates |
+| Stimulus | python/stimulus.py, benches/slicer/stimulus.inc | the log-law source v = VDC + a ln(1 + m s(t)) with a = 36 mV and m = 0.505, 40 mV peak to peak, for a sine, square or sawtooth, its cycle mean for REF's .ic, and the ngspice include that it generates |
 | Sizing | crates/lassotile/src/sizing.rs | `lassotile size slicer` prints gm_eff, the currents, tau over corners and crossings, the mirror margins at ff 85 C, the pair areas and sigmas, and the leakage on REF of a filter candidate, and refuses one that breaks a rule of the plan |
 | Review table | doc/design_review.rst | the plan's review findings R1 to R16 with the test or run that covers each |
 
@@ -97,7 +97,7 @@ The filter is built as the slicer cell in cells/slicer.rs. doc/filter_study.rst 
 | Settle bench | benches/slicer/settle.sp, benches/slicer/settle_measure.inc, python/settle.py | REF's settling after a 100 mV step, against a final value from an operating point at the stepped IN. python/settle.py feeds a recorded trace to the same measure for its tests |
 | Filter study | python/filter_study.py, benches/slicer/study/ | REF - IN and supply current, the headroom sweep, the terminals on REF or R, tau, the settle bench, the mismatch offset and the tolerance check of a filter subcircuit, and the two rival filters |
 
-The chosen filter has complementary input pairs and a sink on REF whose replica node follows IN. It settles within 40.1 ms at every point of the settle row, which now holds on the schematic. tau lies between 3.7 ms and 10.9 ms at the three corners, REF - IN within 1.7 mV, and the net leakage on REF within 1.0 pA at ff_hot.
+The chosen filter has complementary input pairs and a sink on REF whose replica node follows IN. It settles within 40.2 ms at every point of the settle row, which now holds on the schematic. tau lies between 3.7 ms and 10.9 ms at the three corners, REF - IN within 1.7 mV, and the net leakage on REF within 1.0 pA at ff_hot.
 
 ## Slicer study, step 3
 
@@ -110,7 +110,7 @@ The comparator is built in cells/comparator.rs and joins the filter in the slice
 | Comparator study | python/comparator_study.py | the trip bench at every corner with the switching-time and current checks, the hysteresis floor over 40 mismatch samples at three corners, the hand calculation of the hysteresis, and the headroom sweep of the input pairs |
 | Sizing | crates/lassotile/src/sizing.rs | the comparator's bias currents, mirrors and pairs, and the feedback ratio against the floor and against a positive ln(alpha1 alpha2) at 3 sigma |
 
-The hysteresis is 10.9 mV at tt, 8.5 mV at ss_cold and 12.5 mV at ff_hot, and no mismatch sample falls under 2.5 mV. OUT switches within 4.21 us into 50 fF at the three corners. The comparator draws 21 nA at tt and 27.5 nA at ff_hot at 1.2 V, the latter over the plan's 25 nA and listed on signoff/pending.
+The hysteresis is 10.9 mV at tt, 8.5 mV at ss_cold and 13.6 mV at ff_hot, and no mismatch sample falls under 2.5 mV. OUT switches within 4.30 us into 50 fF at the three corners, and the latch turns 25 us to 33 us after a 20 mV, 10 kHz sine crosses REF. The comparator draws 28.4 nA at tt and 35.5 nA at ff_hot at 1.2 V, over the plan's 25 nA and listed on signoff/pending.
 
 ## Slicer study, step 4
 
@@ -124,7 +124,7 @@ The pulses and current benches bring rows 1 and 3 to their schematic items at th
 | Current bench | benches/slicer/current.sp | the supply current at 1.2 V over one cycle of slicing, both bias currents included |
 | Planted fault | tests/faults/no_hysteresis.patch | the comparator's feedback ratio set to 1 |
 
-Every point of the locked row current_10k holds on the schematic at tt, ss_cold and ff_hot, and so does every point of pulse_count and pulse_count_python. All 80 samples of pulse_count_mismatch count every edge at the three levels with both counters. Two cases outside CI, `make pulses-ss-cold` and `make pulses-ff-hot`, run 40 samples at 10 kHz and 0.8 V at ss_cold and ff_hot, and their misses stand on signoff/pending. The slicer draws 33.5 nA to 45.5 nA at 10 kHz. The project's rows at the input range's ends, 0.3 V and 0.9 V, count every edge at the three corners, and REF's window average lies within 0.5 mV of its periodic level at every point of pulse_ref_drift. pulse_count_mismatch does not catch the no_hysteresis fault, which the comparator's hysteresis floor catches instead, and the fault's pending row stays open. `make pulses-crossings` runs the 1 kHz sine at both levels with the transistors and passives of each corner at -40 C, 27 C and 85 C and at 1.08 V, 1.2 V and 1.32 V, outside CI, and all 54 points count every edge. The project row pulse_count_ff_cold keeps the crossing of ff transistors with -40 C and 1.08 V in CI.
+Every point of the locked row current_10k holds on the schematic at tt, ss_cold and ff_hot, and so does every point of pulse_count and pulse_count_python. All 80 samples of pulse_count_mismatch count every edge at the three levels with both counters. Two cases outside CI, `make pulses-ss-cold` and `make pulses-ff-hot`, run 40 samples at 10 kHz and 0.8 V at ss_cold and ff_hot, and their misses stand on signoff/pending. The slicer draws 40.7 nA to 54.1 nA at 10 kHz. The project rows pulse_count_mismatch_10k and pulse_count_python_mismatch_10k run the 10 kHz sine at 0.4 V over 40 samples at tt and ss_cold, where sample 7 at ss_cold misses 6 edges and stands on signoff/pending, and pulse_count_cycles_10k counts 30 cycles of the 10 kHz sine at ss_cold at both levels. The project's rows at the input range's ends, 0.3 V and 0.9 V, count every edge at the three corners, and REF's window average lies within 0.5 mV of its periodic level at every point of pulse_ref_drift. pulse_count_mismatch does not catch the no_hysteresis fault, which the comparator's hysteresis floor catches instead, and the fault's pending row stays open. `make pulses-crossings` runs the 1 kHz sine at both levels with the transistors and passives of each corner at -40 C, 27 C and 85 C and at 1.08 V, 1.2 V and 1.32 V, outside CI, and all 54 points count every edge at each of three start phases. The project row pulse_count_ff_cold keeps the crossing of ff transistors with -40 C and 1.08 V in CI.
 
 ## The slicer's groups in both row styles
 
@@ -155,8 +155,8 @@ The area step starts from this table. `lassotile rows slicer` prints it from cel
 | loop_return | pmos 1 x 10 | 4 | 43.59 x 3.96 | 173 | 1 | 1 | 12.27 x 7.53 | 92 |
 | diodes | nmos 0.3 x 200 | 8 | 1605.05 x 4.09 | 6565 | 4 | 1 | 61.77 x 27.63 | 1707 |
 | comparator_bias | pmos 0.3 x 10 | 10 | 105.87 x 4.16 | 440 | 1 | 1 | 13.27 x 10.87 | 144 |
-| comparator_nmos_diode | nmos 0.3 x 400 | 6 | 2403.79 x 3.48 | 8377 | 8 | 1 | 66.77 x 35.87 | 2395 |
-| comparator_nmos_bias | nmos 0.3 x 200 | 6 | 1203.29 x 3.48 | 4193 | 4 | 1 | 59.27 x 18.90 | 1120 |
+| comparator_nmos_diode | nmos 0.3 x 400 | 8 | 3204.55 x 3.48 | 11168 | 8 | 6 | 55.77 x 10.66, 56.27 x 10.66, 55.77 x 10.66 | 3588 |
+| comparator_nmos_bias | nmos 0.3 x 200 | 8 | 1604.05 x 3.48 | 5590 | 4 | 1 | 62.27 x 27.63 | 1721 |
 | comparator_pmos_pair | pmos 0.3 x 12 | 10 | 124.72 x 4.16 | 518 | 1 | 1 | 16.27 x 10.87 | 177 |
 | comparator_nmos_pair | nmos 0.3 x 40 | 6 | 242.64 x 3.94 | 957 | 1 | 1 | 44.27 x 6.54 | 290 |
 | comparator_partner_bias | pmos 0.3 x 10 | 4 | 43.09 x 3.15 | 136 | 1 | 1 | 12.77 x 4.69 | 60 |
@@ -165,9 +165,9 @@ The area step starts from this table. `lassotile rows slicer` prints it from cel
 | comparator_high_in | pmos 1 x 10 | 6 | 64.35 x 4.36 | 280 | 1 | 1 | 12.77 x 11.01 | 141 |
 | comparator_high_ref | pmos 1 x 10 | 6 | 64.35 x 4.36 | 280 | 1 | 1 | 12.77 x 11.01 | 141 |
 | comparator_high_replica | pmos 1 x 10 | 4 | 43.59 x 3.96 | 173 | 1 | 1 | 12.27 x 7.53 | 92 |
-| comparator_low_in | nmos 0.3 x 100 | 8 | 804.55 x 3.48 | 2804 | 2 | 1 | 55.77 x 14.78 | 824 |
-| comparator_low_ref | nmos 0.3 x 100 | 8 | 804.55 x 3.48 | 2804 | 2 | 1 | 55.77 x 14.78 | 824 |
-| comparator_low_replica | nmos 0.3 x 200 | 4 | 803.03 x 3.09 | 2481 | 4 | 1 | 55.27 x 10.66 | 589 |
+| comparator_low_in | nmos 0.3 x 50 | 8 | 404.55 x 3.48 | 1410 | 1 | 1 | 52.77 x 8.60 | 454 |
+| comparator_low_ref | nmos 0.3 x 50 | 8 | 404.55 x 3.48 | 1410 | 1 | 1 | 52.77 x 8.60 | 454 |
+| comparator_low_replica | nmos 0.3 x 150 | 4 | 603.03 x 3.09 | 1863 | 3 | 1 | 54.27 x 8.60 | 467 |
 | comparator_latch | pmos 0.3 x 12 | 6 | 76.85 x 4.26 | 327 | 1 | 1 | 14.77 x 6.75 | 100 |
 | comparator_feedback | pmos 0.3 x 10 | 6 | 64.85 x 4.26 | 276 | 1 | 1 | 12.77 x 6.75 | 86 |
 | comparator_second | pmos 0.3 x 4 | 4 | 19.09 x 3.15 | 60 | 1 | 1 | 6.77 x 4.69 | 32 |
@@ -176,7 +176,7 @@ The area step starts from this table. `lassotile rows slicer` prints it from cel
 | comparator_pull_down_top | nmos 0.3 x 0.5 | 4 | 3.88 x 2.94 | 11 | 1 | 1 | 3.77 x 4.48 | 17 |
 | comparator_pull_down_middle | nmos 0.3 x 0.5 | 4 | 3.88 x 2.94 | 11 | 1 | 1 | 3.77 x 4.48 | 17 |
 | comparator_pull_down_bottom | nmos 0.3 x 0.5 | 4 | 4.53 x 2.98 | 14 | 1 | 1 | 3.27 x 4.48 | 15 |
-| all 44 groups | | | | 80564 | | | | 22572 |
+| all 44 groups | | | | 81346 | | | | 23502 |
 
 The groups cover 80,564 um2 in abutted rows and 22,572 um2 in stacks, against 8000 um2 for the whole slicer (row 5) and the plate's 6240 um2 (the plan's section "Budgets"), of which the rows may take 4680 um2. Stacks cut the area by 3.6 times, and the slicer still needs 4.8 times the rows' share. Groups of short fingers, such as the output inverter's 0.5 um devices, are larger as stacks than as abutted rows.
 
