@@ -370,7 +370,7 @@ The plan's sixth review round adds R35 to R49. The first repair of the pulses be
 - R39, REF's drift rule did not scale with frequency. Run and passing. The bench holds REF through a conductance of 1 mS at its operating point for one cycle, 2 ms after the release once the replica loop has settled, and takes REF's periodic level as the level at which the current into that source would average zero. The slope comes from two operating points with REF forced 1 mV either side, and a second settled cycle gives a secant where the estimate lies more than 1 mV away. REF is released at that level. The project row pulse_ref_distance holds REF's window average within 0.5 mV of the level at every point of pulse_ref_drift, and pulse_ref_drift stays as it was. At 10 kHz and tt the 0.4 V sine from phases 0, 0.5 and 0.75 gives window averages within 0.138 mV of each other (doc/slicer_study.rst, section "REF's periodic level").
 - R40, the Python count was never held on the noisy samples. Run and passing. The project row pulse_count_python_mismatch holds miscount_py over the 80 samples of pulse_count_mismatch, from the same runs, and all 80 count every edge.
 - R41, the counter tests could not fail on a wrong window or narrow limit. Run and passing. late.sp puts a glitch before a window that opens at 2.0 ms, long_narrow.sp and long_wide.sp put 200 us and 300 us pulses on a 5 ms period. python/tests/test_pulses.py runs all twelve case decks through both counters, which agree on every deck.
-- R42, the hand check compared REF with itself. Run and passing. The hand figure solves the two input pairs' tanh laws over one cycle of the wave, with n from the process facts and the tails and the DC offset from an operating point with IN at the level. A free run of 10 cycles with nothing held, 10.6 tau at tt, is the second simulation. At the 200 Hz sine at 0.4 V at tt the bench's periodic level is 397.313 mV, the hand figure 397.327 mV and the free run 397.295 mV, within the tolerance of 0.1 mV, the floor that applies where half the rectification shift is smaller. ``make test`` runs the check after the sign-off run, and it fails on a missing or garbled figure (doc/slicer_study.rst, section "REF's periodic level").
+- R42, the hand check compared REF with itself. Run and passing. The hand figure solves the two input pairs' tanh laws over one cycle of the wave, with n from the process facts and the tails and the DC offset from an operating point with IN at the level. A free run of 10 cycles with nothing held, 10.6 tau at tt, is the second simulation. At the 200 Hz sine at 0.4 V at tt the bench's periodic level is 397.313 mV, the hand figure 397.327 mV and the free run 397.295 mV. The periodic level lies within half the rectification shift, 0.032 mV, of the hand figure, and the window average within 0.1 mV of the hand figure and of the free run. ``make test`` runs the check after the sign-off run, and it fails on a missing or garbled figure (doc/slicer_study.rst, section "REF's periodic level").
 - R43, pulses under mismatch at ss_cold lose whole cycles. Run and failing, listed. ``make pulses-ss-cold`` runs the 10 kHz sine at 0.8 V at ss_cold over CI's 40 seeds outside CI. 7 of the 40 samples lose the counted cycle, miscount 6 from both counters, as the review found. The case stands on signoff/pending until the filter's rebuild and the comparator's fit.
 - R47, the distance rule at 10 kHz asked for more than the bench resolved. Run and passing. No figure takes tau_ms, which the bench no longer prints. At the review's point, the 10 kHz square at 0.9 V at ss_cold, the distance moved by 0.0004 mV, from +0.0432 mV to +0.0436 mV, with reltol, chgtol and trtol ten times tighter, within the 0.1 mV that the review asks. abstol stayed at 10 fA, because 1 fA stopped the run 28 ns in. REF's level itself moved by 0.32 mV there, from 892.366 mV to 892.047 mV, and trtol 7 moved the levels of the 10 kHz square and sawtooth by up to 0.54 mV, so the bench keeps trtol 1 (doc/slicer_study.rst, section "Numerics").
 - R49, OUT's switching time was held on the nominal sample only. Run and failing, listed. ``make pulses-ff-hot`` runs the 10 kHz sawtooth at 0.8 V at ff_hot over CI's 40 seeds outside CI. t_switch_us reaches 5.03 us there, and 5.14 us over 40 samples from seed 6363, the review's draw (``signoff sim`` with ``--seed 6363``). The same run found a miss that the review's draw did not have. Sample 30 of CI's seeds never brings OUT above 0.6 V and makes a runt at each fall of the wave, miscount 5. Both cases stand on signoff/pending until the comparator's fit.

@@ -157,7 +157,7 @@ We compare REF's average with a hand figure and a second simulation at one point
    * - bench's window average
      - 397.365
 
-The figures come from ``make test``'s commands on the sign-off run of this step. The bench's periodic level answers the hand figure's own question, REF held constant over the cycle, and lies 0.013 mV below it. The window average lies 0.038 mV above the hand figure and 0.071 mV above the free run, since REF at 200 Hz still carries part of its start error in the counted cycle (ref_distance_mv +0.052 mV). The check fails beyond half the rectification shift or 0.1 mV, whichever is greater, for the level and the window average alike. With the 20 mV-peak wave the shift is 0.063 mV, under that floor, so a filter with no rectification would pass, and python/tests/test_pulses.py keeps that case as a listed miss. A REF that followed a cycle mean of the wrong sign or twice its size misses by 5.1 mV and 2.6 mV. The earlier check took the DC offset with IN at the cycle mean, so its hand figure was REF's operating point and it compared REF with itself.
+The figures come from ``make test``'s commands on the sign-off run of this step. The bench's periodic level answers the hand figure's own question, REF held constant over the cycle, and lies 0.013 mV below it. The window average lies 0.038 mV above the hand figure and 0.071 mV above the free run, since REF at 200 Hz still carries part of its start error in the counted cycle (ref_distance_mv +0.052 mV). The check holds the periodic level within half the rectification shift of the hand figure, 0.032 mV here, so a filter with no rectification fails. It holds the window average within half the shift or 0.1 mV, whichever is greater, of the hand figure and of the free run, because the window average carries part of REF's start error. A REF that followed a cycle mean of the wrong sign or twice its size misses by 5.1 mV and 2.6 mV. The earlier check took the DC offset with IN at the cycle mean, so its hand figure was REF's operating point and it compared REF with itself.
 
 Mismatch and noise
 ------------------

@@ -170,14 +170,14 @@ def count_run(folder):
 # REF's cycle average by hand holds REF constant over the cycle and solves the filter's large-signal
 # law, the sum of both input pairs' tanh laws weighted by their tails, for a zero mean current. The
 # law's odd terms compress the log-law wave's larger negative excursion and lift REF above IN's
-# cycle mean by the rectification shift, 0.063 mV for the sine at 0.4 V and tt. The tolerance is
-# half of that shift, but at least 0.1 mV, the resolution that R47 asks of REF's figures, because
-# the window average at 200 Hz still carries part of its start error. A filter that does not
-# rectify at all therefore passes, and a cycle mean of the wrong sign or of twice its size misses
-# by 2.5 mV or more. The free run has settled when its last cycle average moved by a tenth of the
-# tolerance or less from the one before.
-# The bench's periodic level, from REF forced over a cycle, answers the hand figure's own question,
-# and is held to the same tolerance.
+# cycle mean by the rectification shift, 0.063 mV for the sine at 0.4 V and tt. The bench's
+# periodic level, from REF forced over a cycle, answers the hand figure's own question and is held
+# to half of that shift, so a filter that does not rectify fails. The window average at 200 Hz
+# still carries part of its start error, so it is held to the hand figure and to the free run
+# within half the shift or 0.1 mV, the resolution that R47 asks of REF's figures, whichever is
+# greater. A cycle mean of the wrong sign or of twice its size misses by 2.5 mV or more. The free
+# run has settled when its last cycle average moved by a tenth of the tight tolerance or less from
+# the one before.
 HAND_POINTS = 20000
 HAND_FRACTION = 0.5
 HAND_FLOOR_MV = 0.1
@@ -227,7 +227,7 @@ def hand_average_mv(level, shape, offset_mv, tails, slopes, celsius=HAND_CELSIUS
 
 
 def hand_tolerance(shift_mv):
-    """Return the hand check's tolerance in mV, half the rectification shift or the floor, whichever is greater."""
+    """Return the window average's tolerance in mV, half the rectification shift or the floor, whichever is greater."""
     return max(HAND_FRACTION * abs(shift_mv), HAND_FLOOR_MV)
 
 
@@ -256,6 +256,7 @@ def hand_check(bench_log, free_log, level, shape, slopes):
         (free["tail_pmos_na"], free["tail_nmos_na"]),
         (slopes["pmos"], slopes["nmos"]),
     )
+    tight = HAND_FRACTION * abs(shift)
     tolerance = hand_tolerance(shift)
     average = bench["ref_average_mv"]
     periodic = bench["ref_level_mv"]
@@ -265,16 +266,16 @@ def hand_check(bench_log, free_log, level, shape, slopes):
         f" DC offset {free['ref_level_dc_mv']:+.3f} mV, tails {free['tail_pmos_na']:.3f} nA pmos and {free['tail_nmos_na']:.3f} nA nmos",
         f"free run {free['free_average_mv']:.3f} mV, {free['free_change_mv']:+.4f} mV from the cycle before",
         f"bench minus hand {average - hand:+.3f} mV, bench minus free run {average - free['free_average_mv']:+.3f} mV,"
-        f" periodic level minus hand {periodic - hand:+.3f} mV, tolerance {tolerance:.3f} mV",
+        f" periodic level minus hand {periodic - hand:+.3f} mV, tolerances {tolerance:.3f} mV and {tight:.3f} mV for the level",
     ]
     problems = []
-    if abs(free["free_change_mv"]) > SETTLED_FRACTION * tolerance:
+    if abs(free["free_change_mv"]) > SETTLED_FRACTION * tight:
         problems.append(f"the free run had not settled, moving {free['free_change_mv']:+.4f} mV in its last cycle")
     if abs(average - hand) > tolerance:
         problems.append("the bench and the hand figure are more than the tolerance apart")
     if abs(average - free["free_average_mv"]) > tolerance:
         problems.append("the bench and the free run are more than the tolerance apart")
-    if abs(periodic - hand) > tolerance:
+    if abs(periodic - hand) > tight:
         problems.append("the periodic level and the hand figure are more than the tolerance apart")
     if problems:
         raise PulsesError("; ".join(lines + problems))

@@ -198,19 +198,19 @@ def test_hand_check_either_side_of_its_tolerance(tmp_path):
     average, shift = hand()
     tolerance = pulses.hand_tolerance(shift)
     for difference in (0.99, -0.99):
-        pulses.hand_check(*write_logs(tmp_path, average + difference * tolerance), 0.4, 0, SLOPES)
+        pulses.hand_check(*write_logs(tmp_path, average + difference * tolerance, periodic=average), 0.4, 0, SLOPES)
     for difference in (1.01, -1.01):
         with pytest.raises(pulses.PulsesError, match="bench and the hand figure"):
-            pulses.hand_check(*write_logs(tmp_path, average + difference * tolerance), 0.4, 0, SLOPES)
+            pulses.hand_check(*write_logs(tmp_path, average + difference * tolerance, periodic=average), 0.4, 0, SLOPES)
 
 
 @pytest.mark.parametrize(
-    "figure, message",
-    [("free_average", "bench and the free run"), ("periodic", "periodic level and the hand figure")],
+    "figure, message, tight",
+    [("free_average", "bench and the free run", False), ("periodic", "periodic level and the hand figure", True)],
 )
-def test_hand_check_of_the_free_run_and_the_periodic_level_either_side(tmp_path, figure, message):
+def test_hand_check_of_the_free_run_and_the_periodic_level_either_side(tmp_path, figure, message, tight):
     average, shift = hand()
-    tolerance = pulses.hand_tolerance(shift)
+    tolerance = pulses.HAND_FRACTION * shift if tight else pulses.hand_tolerance(shift)
     for difference in (0.99, -0.99):
         pulses.hand_check(*write_logs(tmp_path, average, **{figure: average + difference * tolerance}), 0.4, 0, SLOPES)
     for difference in (1.01, -1.01):
@@ -220,7 +220,7 @@ def test_hand_check_of_the_free_run_and_the_periodic_level_either_side(tmp_path,
 
 def test_hand_check_needs_a_settled_free_run(tmp_path):
     average, shift = hand()
-    bound = pulses.SETTLED_FRACTION * pulses.hand_tolerance(shift)
+    bound = pulses.SETTLED_FRACTION * pulses.HAND_FRACTION * shift
     for change in (0.99 * bound, -0.99 * bound):
         pulses.hand_check(*write_logs(tmp_path, average, change=change), 0.4, 0, SLOPES)
     for change in (1.01 * bound, -1.01 * bound):
@@ -233,10 +233,9 @@ def test_hand_tolerance_takes_the_greater_of_half_the_shift_and_the_floor(shift,
     assert pulses.hand_tolerance(shift) == pytest.approx(tolerance, abs=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at 20 mV peak the rectification shift is under the 0.1 mV floor")
 def test_hand_check_fails_a_filter_without_rectification(tmp_path):
     average, shift = hand()
-    with pytest.raises(pulses.PulsesError, match="apart"):
+    with pytest.raises(pulses.PulsesError, match="periodic level and the hand figure"):
         pulses.hand_check(*write_logs(tmp_path, average - shift), 0.4, 0, SLOPES)
 
 
