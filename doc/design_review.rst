@@ -380,3 +380,4 @@ Findings of our own runs
 
 - F1, at ff, -40 C and 1.08 V the replica loop lost R, and OUT never rose at 0.8 V. Run and passing. The loop mirror's copy into G is twice its diode, and row pulse_count_ff_cold holds the point.
 - F2, at 10 kHz with a 20 mV-peak wave the latch turned too late in slicers with some offset. Run and failing in one sample at ss_cold. Shorter low mirrors, a 4 nA nmos tail and pulse_count_mismatch_10k.
+- F3, the slicer misses row 2 at ss_cold with IN at 0.4 V, by hand. Listed. Over 40 samples the filter's REF - IN spreads twice as wide as at tt, and the offset benches are not built.

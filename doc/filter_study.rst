@@ -1,7 +1,7 @@
 Slicer study, step 2: the filter
 ================================
 
-The filter of the slicer is an OTA-C unity-gain follower. REF follows IN through an 8 pF cap_cmim, and tau = C / gm_eff lies between 2.2 ms and 14 ms wherever we measured it, at tt, ss_cold and ff_hot and at the two crossings that section "Figures at three corners" computes from them. At ss_cold with IN at 0.9 V the operating point does not converge, and tau is not measured there. The crossing of ff transistors with -40 C and 1.08 V is not measured by the filter study's commands, and the slicer's count bench runs it with every other crossing. This note describes the filter we built as the slicer cell and gives its figures at tt, ss_cold and ff_hot. It then compares it with two rival candidates, and ends with the choice.
+The filter of the slicer is an OTA-C unity-gain follower. REF follows IN through an 8 pF cap_cmim, and tau = C / gm_eff lies between 2.2 ms and 14 ms wherever we measured it, at tt, ss_cold and ff_hot and at the two crossings that section "Figures at three corners" computes from them. At ss_cold with IN at 0.9 V the operating point does not converge, and tau is not measured there. The filter study's commands do not measure the crossing of ff transistors with -40 C and 1.08 V. ``make pulses-crossings`` runs the slicer at that crossing and every other, and the slicer counts every edge of the 1 kHz sine at 0.4 V and 0.8 V there (doc/slicer_study.rst, section "Crossings"). This note describes the filter we built as the slicer cell and gives its figures at tt, ss_cold and ff_hot. It then compares it with two rival candidates, and ends with the choice.
 
 Every figure names the command that made it. The commands run from the project's root after ``make``. FS stands for ``python3 python/filter_study.py build/spice/slicer.spice --cell slicer --ibf 2e-9``, which measures the slicer cell with 2 nA drawn from IBF. The slicer cell also holds the comparator, and FS draws 1 nA from IBC for it, so the supply currents and the terminals on REF and R below include the comparator's. The rivals are measured with the same tool on their own files, named in the section "Candidates".
 
@@ -110,7 +110,7 @@ Figures at three corners
      - -0.49, -0.62
      - FS leakage, with and without --net r
 
-Of the 40 mismatch samples at tt and 0.6 V, 39 converge. The sample with seed 6 finds its operating point only through the transient fallback, and FS counts it failed. The 39 give a mean REF - IN of -0.22 mV and a sigma of 2.08 mV, so abs(mean) + 3 sigma is 6.46 mV (FS mismatch --samples 40 --seed 1 --level 0.6).
+Of the 40 mismatch samples at tt and 0.6 V, 39 converge. The sample with seed 6 finds its operating point only through the transient fallback, and FS counts it failed. The 39 give a mean REF - IN of -0.22 mV and a sigma of 2.08 mV, so abs(mean) + 3 sigma is 6.46 mV (FS mismatch --samples 40 --seed 1 --level 0.6). FS mismatch runs at tt only. At ss_cold with IN at 0.4 V the sign-off run of pulse_count_mismatch_10k puts REF - IN over its window between -8.09 mV and 9.57 mV in 40 samples, twice as wide as the same row's -5.17 mV to 3.41 mV at tt. A sigma near twice the 2.08 mV above puts 3 sigma alone over 8 mV, so by hand the slicer as built already misses row 2 at ss_cold with IN at 0.4 V.
 
 tau stays inside the window of 2.2 ms to 14 ms wherever FS tau converges. Its least value is 3.58 ms at ff_hot and its greatest 5.47 ms at ss_cold with IN at 0.3 V. At ss_cold with IN at 0.9 V, where only the nmos pair works, FS tau finds no operating point without the transient fallback and gives no value, so the window is not shown there. The crossings follow from the measured tau and the capacitor's 10%.
 
