@@ -218,7 +218,7 @@ By hand, gm_eff at ff_hot is 2.00 nS (doc/filter_study.rst), and the comparator'
 Input range
 -----------
 
-CS headroom sweeps IN = REF = R from 0.25 V to 0.92 V in 10 mV steps at ss_cold and at ff 85 C with 1.08 V and gives the least |Vds| of each tail and input device.
+CS headroom sweeps IN = REF = R from 0.25 V to 0.92 V in 10 mV steps at ss_cold and at ff 85 C with 1.08 V and gives the least abs(Vds) of each tail and input device.
 
 .. list-table::
    :header-rows: 1

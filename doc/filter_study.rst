@@ -196,7 +196,7 @@ FS tolerance --corner ff_hot gives REF - IN of -0.3657 mV at abstol and gmin of 
 Input range
 -----------
 
-FS headroom sweeps IN from 0.25 V to 0.92 V in 10 mV steps at ss_cold and at ff 85 C with 1.08 V, and gives the least |Vds| of each input and tail device. At ss_cold its sweep fails, because part of it finds an operating point only through the transient fallback. The ss_cold column therefore comes from one operating point at each of the 68 levels, with the same deck and measure. 65 of them converge, and IN at 0.57 V, 0.76 V and 0.90 V do not.
+FS headroom sweeps IN from 0.25 V to 0.92 V in 10 mV steps at ss_cold and at ff 85 C with 1.08 V, and gives the least abs(Vds) of each input and tail device. At ss_cold its sweep fails, because part of it finds an operating point only through the transient fallback. The ss_cold column therefore comes from one operating point at each of the 68 levels, with the same deck and measure. 65 of them converge, and IN at 0.57 V, 0.76 V and 0.90 V do not.
 
 .. list-table::
    :header-rows: 1

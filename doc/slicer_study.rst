@@ -1,5 +1,5 @@
 Slicer study, step 4: pulse count, supply current and the no_hysteresis fault
-============================================================================
+=============================================================================
 
 This step brings rows 1 and 3 of the slicer to their schematic items at tt, ss_cold and ff_hot. It adds the pulses bench, which counts OUT's edges under the log-law stimulus with two counters, and the current bench. This note describes both benches, gives their figures at the three corners, and then covers the crossings of the ranges, REF's periodic level, mismatch and noise, the planted fault, the numerics and the CI time.
 
