@@ -3,7 +3,7 @@ Slicer study, step 4: pulse count, supply current and the no_hysteresis fault
 
 This step brings rows 1 and 3 of the slicer to their schematic items at tt, ss_cold and ff_hot. It adds the pulses bench, which counts OUT's edges under the log-law stimulus with two counters, and the current bench. This note describes both benches, gives their figures at the three corners, and then covers the crossings of the ranges, REF's periodic level, mismatch and noise, the planted fault, the numerics and the CI time.
 
-Every figure comes from ``signoff run signoff/slicer.toml`` on the committed tree unless it names another command, and all of them are on the schematic netlist build/spice/slicer.spice, since the slicer has no layout yet. Figures marked (scratch) come from runs of the same decks with other settings in a scratch folder, which are not kept. Those scratch runs, and the runs of sections "Planted fault", "Numerics" and "Time on 2 cores", used earlier versions of the slicer, before the copy of the replica loop's mirror into G was made twice its diode and before the comparator's low mirrors were shortened, and a stimulus of depth 0.742, 68.8 mV peak to peak. We have not repeated them.
+Every figure comes from ``signoff run signoff/slicer.toml`` on the committed tree unless it names another command, and all of them are on the schematic netlist build/spice/slicer.spice, since the slicer has no layout yet. Figures marked (scratch) come from runs of the same decks with other settings in a scratch folder, which are not kept. The scratch runs on sample 7 in section "Mismatch and noise" and at the 1 kHz hand point in section "REF's periodic level" used the committed slicer and stimulus. The other scratch runs, and the runs of sections "Planted fault", "Numerics" and "Time on 2 cores", used earlier versions of the slicer, before the copy of the replica loop's mirror into G was made twice its diode and before the comparator's low mirrors were shortened, and a stimulus of depth 0.742, 68.8 mV peak to peak. We have not repeated them.
 
 The pulses bench
 ----------------
@@ -157,7 +157,9 @@ We compare REF's average with a hand figure and a second simulation at one point
    * - bench's window average
      - 397.365
 
-The figures come from ``make test``'s commands on the sign-off run of this step. The bench's periodic level answers the hand figure's own question, REF held constant over the cycle, and lies 0.013 mV below it. The window average lies 0.038 mV above the hand figure and 0.071 mV above the free run, since REF at 200 Hz still carries part of its start error in the counted cycle (ref_distance_mv +0.052 mV). The check holds the periodic level within half the rectification shift of the hand figure, 0.032 mV here, so a filter with no rectification fails. It holds the window average within half the shift or 0.1 mV, whichever is greater, of the hand figure and of the free run, because the window average carries part of REF's start error. A hand point at 1 kHz would not allow a tighter check. At the 1 kHz sine at 0.4 V at tt the start phases 0, 0.5 and 0.75 give periodic levels of 397.167 mV, 397.521 mV and 397.223 mV, against 397.348 mV from a free run of 50 cycles and the hand figure of 397.327 mV (scratch). The spread follows the trial currents of -0.15 pA, 0.38 pA and -0.07 pA, so that point would need a tolerance of about 0.2 mV. A REF that followed a cycle mean of the wrong sign or twice its size misses by 5.1 mV and 2.6 mV. The earlier check took the DC offset with IN at the cycle mean, so its hand figure was REF's operating point and it compared REF with itself.
+The figures come from ``make test``'s commands on the sign-off run of this step. The bench's periodic level answers the hand figure's own question, REF held constant over the cycle, and lies 0.013 mV below it. The window average lies 0.038 mV above the hand figure and 0.071 mV above the free run, since REF at 200 Hz still carries part of its start error in the counted cycle (ref_distance_mv +0.052 mV). The check holds the periodic level within half the rectification shift of the hand figure, 0.032 mV here, so a filter with no rectification fails. It holds the window average within half the shift or 0.1 mV, whichever is greater, of the hand figure and of the free run, because the window average carries part of REF's start error. A REF that followed a cycle mean of the wrong sign or twice its size misses by 5.1 mV and 2.6 mV. The earlier check took the DC offset with IN at the cycle mean, so its hand figure was REF's operating point and it compared REF with itself.
+
+A hand point at 1 kHz would not allow a tighter check. At the 1 kHz sine at 0.4 V at tt the start phases 0, 0.5 and 0.75 give periodic levels of 397.167 mV, 397.521 mV and 397.223 mV, against 397.348 mV from a free run of 50 cycles and the hand figure of 397.327 mV (scratch). The spread follows the trial currents of -0.15 pA, 0.38 pA and -0.07 pA, so that point would need a tolerance of about 0.2 mV.
 
 Mismatch and noise
 ------------------
